@@ -23,11 +23,11 @@ alter ip1 ac = 1
 ac dec 20 1 10meg
 let ti = -(1+i(vp1))/i(vp1)
 let tv = {$voltage_plot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let pm1_deg = 180 + phase_at_unity
+let loop1 = (tv*ti - 1)/(tv + ti + 2)
+let loop1_db = db(loop1)
+let loop1_phase = 180/pi*cph(loop1)
+meas ac phase1 find loop1_phase when loop1_db=0 fall=1
+let pm1_deg = 180 + phase1
 echo "pm1_deg = $&pm1_deg"
 alter ip1 ac = 0
 
@@ -41,11 +41,11 @@ alter ip2 ac = 1
 ac dec 20 1 10meg
 let ti = -(1+i(vp2))/i(vp2)
 let tv = {$voltage_plot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let pm2_deg = 180 + phase_at_unity
+let loop2 = (tv*ti - 1)/(tv + ti + 2)
+let loop2_db = db(loop2)
+let loop2_phase = 180/pi*cph(loop2)
+meas ac phase2 find loop2_phase when loop2_db=0 fall=1
+let pm2_deg = 180 + phase2
 echo "pm2_deg = $&pm2_deg"
 alter ip2 ac = 0
 
@@ -59,11 +59,11 @@ alter ip3 ac = 1
 ac dec 20 1 10meg
 let ti = -(1+i(vp3))/i(vp3)
 let tv = {$voltage_plot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let pm3_deg = 180 + phase_at_unity
+let loop3 = (tv*ti - 1)/(tv + ti + 2)
+let loop3_db = db(loop3)
+let loop3_phase = 180/pi*cph(loop3)
+meas ac phase3 find loop3_phase when loop3_db=0 fall=1
+let pm3_deg = 180 + phase3
 echo "pm3_deg = $&pm3_deg"
 alter ip3 ac = 0
 .endc

@@ -12,11 +12,17 @@ rsp sp inp 1meg
 rsn sn inn 1meg
 cloadp outp 0 2p
 cloadn outn 0 2p
-rt4 vdd trim4 10k
-rt3 0 trim3 10k
-rt2 0 trim2 10k
-rt1 0 trim1 10k
-rt0 0 trim0 10k
+.param trim_bit4=1 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0
+bt4 t4 0 v=v(vdd)*{trim_bit4}
+bt3 t3 0 v=v(vdd)*{trim_bit3}
+bt2 t2 0 v=v(vdd)*{trim_bit2}
+bt1 t1 0 v=v(vdd)*{trim_bit1}
+bt0 t0 0 v=v(vdd)*{trim_bit0}
+rt4 t4 trim4 10k
+rt3 t3 trim3 10k
+rt2 t2 trim2 10k
+rt1 t1 trim1 10k
+rt0 t0 trim0 10k
 xdut inp inn outp outn iref trim4 trim3 trim2 trim1 trim0 vcm vdd 0 yamfilt
 
 .control

@@ -12,7 +12,7 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=12
 save outp outn sp sn
-tran 20u 0.4 0 20u
+tran 20u 0.3 0 20u
 let vd = v(outp)-v(outn)
 let vin = v(sp)-v(sn)
 wrdata tones.dat vd vin

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from yamfilt import trim
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_mid_code_at_target():
@@ -34,3 +38,9 @@ def test_deck_sets_bits_and_point():
     assert ".temp 70" not in text and ".param vdd=0.65" not in text
     assert ".temp 0" in text and ".param vdd=0.55" in text
     assert ".param trim_bit0=0 trim_bit1=1 trim_bit2=1 trim_bit3=0 trim_bit4=1" in text
+
+
+def test_spice_init_turns_the_transient_fallback_off():
+    init = trim.spice_init(ROOT)
+    assert "set num_threads=1" in init
+    assert "optran 1 1 1 0 " in init

@@ -378,7 +378,7 @@ def _measure_range(folder, options):
     return {"dr_db": dynamic_range_db(pairs, noise)}
 
 
-_ANALYSES = {
+ANALYSES = {
     "ac": _measure_ac,
     "thd": _measure_thd,
     "tones": _measure_tones,
@@ -401,7 +401,7 @@ def main(argv=None):
         description="Print yamfilt testbench figures from ngspice wrdata files.",
         epilog=_EPILOG,
         formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("analysis", choices=sorted(_ANALYSES))
+    parser.add_argument("analysis", choices=sorted(ANALYSES))
     parser.add_argument("--dir", help="data folder (default $SIGNOFF_DIR)")
     parser.add_argument("--fundamental", type=float, default=10.0,
                         help="fundamental or pass-band tone in Hz (10)")
@@ -418,7 +418,7 @@ def main(argv=None):
         folder = Path(folder)
         if not folder.is_dir():
             raise MeasurementError(f"{folder}: no such folder")
-        figures = _ANALYSES[options.analysis](folder, options)
+        figures = ANALYSES[options.analysis](folder, options)
     except MeasurementError as error:
         print(f"measure {options.analysis}: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from yamfilt import measure
@@ -35,7 +36,8 @@ def trim_code(fc_hz, target_hz=TARGET_HZ):
     return min(31, max(0, code))
 
 
-def _header(text, vdd, temp):
+def point_header(text, vdd, temp):
+    """The sign-off header moved to another supply and temperature."""
     kept = [line for line in text.splitlines()
             if not line.lower().startswith((".temp", ".param vdd="))]
     return "\n".join(kept + [f".temp {temp:g}", f".param vdd={vdd:g}"])
@@ -44,7 +46,7 @@ def _header(text, vdd, temp):
 def deck(header, netlist, root, vdd, temp, code):
     bits = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
     return f"""* yamfilt trim run at {vdd:g} V, {temp:g} C, code {code}
-{_header(header, vdd, temp)}
+{point_header(header, vdd, temp)}
 .include {netlist}
 .include {root}/benches/fixture.sp
 .param {bits}
@@ -64,17 +66,42 @@ wrdata ac.dat vd
 """
 
 
-def cutoff(folder, header, netlist, root, vdd, temp, code):
-    """Simulate one point in its own folder and return its -3 dB cutoff."""
+def spice_init(root):
+    """The [spice] init lines of the sign-off configuration, for decks run here.
+
+    Sign-off writes them only for plain decks, so a command bench must carry
+    them itself (among them the setting that turns the transient fallback off).
+    """
+    with open(Path(root) / "signoff" / "yamfilt.toml", "rb") as config:
+        lines = tomllib.load(config).get("spice", {}).get("init", [])
+    return "\n".join(["set num_threads=1", f"setcs sourcepath = ( $sourcepath '{root}' )", *lines]) + "\n"
+
+
+def simulate(folder, text, root):
+    """Run one deck in its own folder and return what ngspice printed."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(header, netlist, root, vdd, temp, code))
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(spice_init(root))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
+    failed = [line for line in (done.stdout + done.stderr).splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal"))]
     if done.returncode != 0 or failed:
         raise TrimError(f"ngspice failed in {folder}: {failed[0] if failed else f'exit code {done.returncode}'}")
+    return done.stdout
+
+
+def cutoff(folder, header, netlist, root, vdd, temp, code):
+    """Simulate one point in its own folder and return its -3 dB cutoff."""
+    simulate(folder, deck(header, netlist, root, vdd, temp, code), root)
     columns = measure.read_wrdata(folder / "ac.dat", scale="frequency", names=("vd",))
     return measure.cutoff_hz(columns["frequency"], columns["vd"])
+
+
+def find_code(folder, header, netlist, root):
+    """Mid-code cutoff at the trim point and the code that it selects."""
+    fc_mid = cutoff(folder, header, netlist, root, *TRIM_POINT, MID_CODE)
+    return fc_mid, trim_code(fc_mid)
 
 
 def _label(vdd, temp):
@@ -84,8 +111,7 @@ def _label(vdd, temp):
 def run(folder, header, netlist, root):
     figures = {}
 
-    fc_mid = cutoff(folder / "mid_code", header, netlist, root, *TRIM_POINT, MID_CODE)
-    code = trim_code(fc_mid)
+    fc_mid, code = find_code(folder / "mid_code", header, netlist, root)
     figures["fc_mid_hz"] = fc_mid
     figures["fc_before_pct"] = 100 * (fc_mid / TARGET_HZ - 1)
     figures["code"] = code
