@@ -43,10 +43,22 @@ def point_header(text, vdd, temp):
     return "\n".join(kept + [f".temp {temp:g}", f".param vdd={vdd:g}"])
 
 
-def deck(header, netlist, root, vdd, temp, code):
+def deck(header, netlist, root, points, code):
+    """One ac run at the code for each (vdd, temp) point, each into its own file.
+
+    The deck starts at the first point. Later points move the supply by
+    alterparam and reset, and the temperature by option temp after the reset,
+    because reset restores the deck's own .temp.
+    """
     bits = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
-    return f"""* yamfilt trim run at {vdd:g} V, {temp:g} C, code {code}
-{point_header(header, vdd, temp)}
+    runs = []
+    for vdd, temp in points:
+        runs += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}",
+                 "ac dec 50 0.5 2k", "let vd = v(outp)-v(outn)",
+                 f"wrdata ac_{_label(vdd, temp)}.dat vd", "destroy all", ""]
+    runs = "\n".join(runs)
+    return f"""* yamfilt trim runs at code {code}
+{point_header(header, *points[0])}
 .include {netlist}
 .include {root}/benches/fixture.sp
 .param {bits}
@@ -58,9 +70,7 @@ xdut inp inn outp outn iref trim4 trim3 trim2 trim1 trim0 vcm vdd 0 yamfilt
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-ac dec 50 0.5 2k
-let vd = v(outp)-v(outn)
-wrdata ac.dat vd
+{runs}
 .endc
 .end
 """
@@ -91,16 +101,19 @@ def simulate(folder, text, root):
     return done.stdout
 
 
-def cutoff(folder, header, netlist, root, vdd, temp, code):
-    """Simulate one point in its own folder and return its -3 dB cutoff."""
-    simulate(folder, deck(header, netlist, root, vdd, temp, code), root)
-    columns = measure.read_wrdata(folder / "ac.dat", scale="frequency", names=("vd",))
-    return measure.cutoff_hz(columns["frequency"], columns["vd"])
+def cutoffs(folder, header, netlist, root, points, code):
+    """Simulate the points at one code in one folder and return their cutoffs."""
+    simulate(folder, deck(header, netlist, root, points, code), root)
+    found = []
+    for vdd, temp in points:
+        columns = measure.read_wrdata(folder / f"ac_{_label(vdd, temp)}.dat", scale="frequency", names=("vd",))
+        found.append(measure.cutoff_hz(columns["frequency"], columns["vd"]))
+    return found
 
 
 def find_code(folder, header, netlist, root):
     """Mid-code cutoff at the trim point and the code that it selects."""
-    fc_mid = cutoff(folder, header, netlist, root, *TRIM_POINT, MID_CODE)
+    fc_mid, = cutoffs(folder, header, netlist, root, [TRIM_POINT], MID_CODE)
     return fc_mid, trim_code(fc_mid)
 
 
@@ -116,14 +129,12 @@ def run(folder, header, netlist, root):
     figures["fc_before_pct"] = 100 * (fc_mid / TARGET_HZ - 1)
     figures["code"] = code
 
-    trimmed = []
-    for vdd, temp in RANGE_POINTS:
+    untrimmed = cutoffs(folder / "untrimmed", header, netlist, root, RANGE_POINTS, MID_CODE)
+    trimmed = cutoffs(folder / "trimmed", header, netlist, root, RANGE_POINTS, code)
+    for (vdd, temp), before, after in zip(RANGE_POINTS, untrimmed, trimmed):
         label = _label(vdd, temp)
-        before = cutoff(folder / f"untrimmed_{label}", header, netlist, root, vdd, temp, MID_CODE)
-        after = cutoff(folder / f"trimmed_{label}", header, netlist, root, vdd, temp, code)
         figures[f"fc_untrimmed_{label}_hz"] = before
         figures[f"fc_trimmed_{label}_hz"] = after
-        trimmed.append(after)
 
     figures["fc_low_hz"] = min(trimmed)
     figures["fc_high_hz"] = max(trimmed)
