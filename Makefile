@@ -2,16 +2,22 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LADDER_ARGS := --g1 27.9e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 0.11e-12 --cout 0.4e-12 --gout 0.99e-9 1.02e-9 0.34e-9
+LADDER_ARGS := --g1 30e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 0.12e-12 --cout 0.99e-12 --gout 0.175e-9 0.18e-9 0.095e-9
 
-.PHONY: sim test pytest signoff ladder review
+.PHONY: sim test pytest signoff ladder review layout
 
-# main figures of the filter at the typical corner
+# main figures of the filter at the typical corner, the benches side by side
+SIM_BENCHES := ac noise thd tones power
+
 sim:
-	@for bench in ac noise thd tones power; do \
-		figures=$$(signoff sim signoff/yamfilt.toml $$bench --corner tt --samples 0) || exit 1; \
-		echo "$${figures%%$$'\n'*}"; \
-	done
+	@mkdir -p build/sim; pids=""; \
+	for bench in $(SIM_BENCHES); do \
+		signoff sim signoff/yamfilt.toml $$bench --corner tt --samples 0 --out build/sim/$$bench \
+			> build/sim/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(SIM_BENCHES); do head -n 1 build/sim/$$bench.log; done; \
+	exit $$status
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
@@ -20,12 +26,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn ota, written to build/gds/ota.gds
+layout:
+	$(PYTHON) layout/ota.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
 
-# g1, cp and gout come from the ota bench at tt; rerun after an ota change
+# cp, cout and gout come from the ota bench at tt; g1 is the ota bench's gm1 scaled by the bias ratio of ota1 (1.06), which keeps the drawn c1 positive; rerun after an ota change
 ladder:
 	$(PYTHON) -m yamfilt.ladder $(LADDER_ARGS) --write cells/ladder.sp
 

@@ -4,7 +4,9 @@
 * yamfilt at mid code: 1 MOhm source, 2 pF loads, PTAT reference from its own supply
 vsup vdd 0 {vdd}
 vbench vbench 0 1.8
-bref vbench iref i=20n*(temper+273.15)/300.15
+* the deck sets ref_temp to its temperature (yamfilt.bench and yamfilt.trim do it from the corner);
+* a b-source on temper left newton iteration without an operating point at ss_cold
+iref_bench vbench iref dc {20n*(ref_temp+273.15)/300.15}
 
 rsp sp inp 1meg
 rsn sn inn 1meg

@@ -1,5 +1,7 @@
 yamfilt power bench
 .include benches/fixture.sp
+* the power row is held at 27 C only
+.param ref_temp=27
 vsp sp 0 dc {vdd/2}
 vsn sn 0 dc {vdd/2}
 xdut inp inn outp outn iref trim4 trim3 trim2 trim1 trim0 vcm vdd 0 yamfilt

@@ -5,7 +5,7 @@ yamfilt startup bench
 * supply, front-end common mode and trim levels ramp together in 1 ms
 vsup vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 1.8
-bref vbench iref i=20n*(temper+273.15)/300.15
+iref_bench vbench iref dc {20n*(ref_temp+273.15)/300.15}
 vsp sp 0 pwl(0 0 1m {vdd/2})
 vsn sn 0 pwl(0 0 1m {vdd/2})
 rsp sp inp 1meg

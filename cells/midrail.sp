@@ -1,7 +1,7 @@
 .subckt midrail vcm vdd vss
 
-* diode stack, each device in its own well
-xupper vcm vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ narrow and long, about 6 pA at ss 0 C still settles 1 pF in 8 ms
-xlower vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ equal to xupper so the tap sits at vdd/2
+* diode stack, each device in its own well with its bulk on its source
+xupper vcm vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ wide enough to hold the otas' well junctions at ss 70 C
+xlower vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ equal to xupper so vcm sits at vdd/2
 
 .ends midrail

@@ -97,3 +97,33 @@ sources then deliver 40 % more than the nMOS sinks take, the CMFB runs out of
 range and the outputs settle at 0.54 V. This is open and listed. The fix is a
 pMOS unit with a lower W/L that still leaves the nMOS copies their headroom at
 ss_cold.
+
+Command benches without the configuration's init lines
+------------------------------------------------------
+
+Sign-off writes the [spice] init lines (one thread, the transient-fallback
+setting) into a .spiceinit beside each plain deck, but not beside the decks that
+a command bench writes itself. The trim command therefore ran ngspice with its
+defaults, with the transient fallback on. yamfilt.trim now writes the same
+lines, read from signoff/yamfilt.toml, beside every deck that it or
+yamfilt.bench runs.
+
+Operating points that Newton iteration cannot find
+--------------------------------------------------
+
+The fallback fix above (a 20 ms transient) let the ss_cold runs finish, but its
+AC and noise figures were not valid. The configuration now turns the fallback
+off (optran with a zero step), so a point that Newton iteration with gmin and
+source stepping cannot find fails the run. With the first-cut OTA this fails
+the trim command at every 0 C point, also at tt.
+
+Rows judged at mid code
+-----------------------
+
+Every filter row was judged at mid code, while the part runs at the code that
+its trim pass selects, and the thd bench put 500 mVpp at the input (about
+465 mVpp at the output at tt). The filter benches are now command benches
+(python3 -m yamfilt.bench) that find the code first and then run the deck at
+the corner's supply and temperature at that code, and the thd deck sets its
+input amplitude from the 10 Hz gain for 500 mVpp at the output. At tt on the
+first-cut schematic the code is 17 and the THD at 500 mVpp out is 0.57 %.

@@ -17,15 +17,20 @@ def test_deck_takes_header_cells_and_code():
     text = bench.deck_at_code(DECK, ".temp 70\n.param vdd=0.55", "/run/cells.spice", 0b10011)
     lines = text.splitlines()
     assert lines[0] == "yamfilt noise bench"
-    assert lines[1:4] == [".temp 70", ".param vdd=0.55", ".include /run/cells.spice"]
+    assert lines[1:5] == [".temp 70", ".param vdd=0.55", ".param ref_temp=70", ".include /run/cells.spice"]
     bits = ".param trim_bit0=1 trim_bit1=1 trim_bit2=0 trim_bit3=0 trim_bit4=1"
     assert lines.index(bits) == lines.index(".control") - 1
     assert lines.index(".include benches/fixture.sp") < lines.index(bits)
 
 
+def test_header_without_temperature_fails():
+    with pytest.raises(trim.TrimError):
+        bench.deck_at_code(DECK, ".param vdd=0.55", "/run/cells.spice", 16)
+
+
 def test_deck_without_control_block_fails():
     with pytest.raises(trim.TrimError):
-        bench.deck_at_code("title\nr1 a 0 1k\n.end\n", "", "cells.spice", 16)
+        bench.deck_at_code("title\nr1 a 0 1k\n.end\n", ".temp 27\n.param vdd=0.6", "cells.spice", 16)
 
 
 def test_printed_figures_in_order():

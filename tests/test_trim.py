@@ -37,15 +37,15 @@ def test_deck_sets_bits_and_points():
     text = trim.deck(".temp 70\n.param vdd=0.65\n.include models", "cells.spice", "/root",
                      [(0.55, 0.0), (0.65, 70.0)], 0b10110)
     assert ".temp 70" not in text and ".param vdd=0.65" not in text
-    assert ".temp 0" in text and ".param vdd=0.55" in text
+    assert ".temp 0" in text and ".param vdd=0.55" in text and ".param ref_temp=0" in text
     assert ".param trim_bit0=0 trim_bit1=1 trim_bit2=1 trim_bit3=0 trim_bit4=1" in text
     lines = text.splitlines()
     second = lines.index("alterparam vdd=0.65")
-    assert lines[second + 1:second + 3] == ["reset", "option temp=70"]
+    assert lines[second + 1:second + 4] == ["alterparam ref_temp=70", "reset", "option temp=70"]
     assert "wrdata ac_055v_0c.dat vd" in lines and "wrdata ac_065v_70c.dat vd" in lines
 
 
 def test_spice_init_turns_the_transient_fallback_off():
     init = trim.spice_init(ROOT)
-    assert "set num_threads=1" in init
+    assert "set num_threads=1" in init and "set ngbehavior=hsa" in init
     assert "optran 1 1 1 0 " in init

@@ -37,10 +37,28 @@ def trim_code(fc_hz, target_hz=TARGET_HZ):
 
 
 def point_header(text, vdd, temp):
-    """The sign-off header moved to another supply and temperature."""
+    """The sign-off header moved to another supply and temperature.
+
+    ref_temp sets the bench reference current, which is a plain current source
+    because a b-source on temper left Newton iteration without an operating point.
+    """
     kept = [line for line in text.splitlines()
-            if not line.lower().startswith((".temp", ".param vdd="))]
-    return "\n".join(kept + [f".temp {temp:g}", f".param vdd={vdd:g}"])
+            if not line.lower().startswith((".temp", ".param vdd=", ".param ref_temp="))]
+    return "\n".join(kept + [f".temp {temp:g}", f".param vdd={vdd:g}", f".param ref_temp={temp:g}"])
+
+
+def header_point(text):
+    """The (vdd, temp) that a sign-off header sets."""
+    vdd = temp = None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:1] == [".temp"] and len(words) == 2:
+            temp = float(words[1])
+        elif len(words) == 2 and words[0] == ".param" and words[1].startswith("vdd="):
+            vdd = float(words[1][4:])
+    if vdd is None or temp is None:
+        raise TrimError("the header sets no .temp or no vdd parameter")
+    return vdd, temp
 
 
 def deck(header, netlist, root, points, code):
@@ -53,7 +71,7 @@ def deck(header, netlist, root, points, code):
     bits = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
     runs = []
     for vdd, temp in points:
-        runs += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}",
+        runs += [f"alterparam vdd={vdd:g}", f"alterparam ref_temp={temp:g}", "reset", f"option temp={temp:g}",
                  "ac dec 50 0.5 2k", "let vd = v(outp)-v(outn)",
                  f"wrdata ac_{_label(vdd, temp)}.dat vd", "destroy all", ""]
     runs = "\n".join(runs)
@@ -76,15 +94,22 @@ set numdgt=12
 """
 
 
-def spice_init(root):
-    """The [spice] init lines of the sign-off configuration, for decks run here.
+# the settings that sign-off writes beside its plain decks; hsa binning is what
+# places the kit's multi-finger devices in their model bins
+SPICE_SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                  "set numdgt=10", "set ngbehavior=hsa"]
 
-    Sign-off writes them only for plain decks, so a command bench must carry
-    them itself (among them the setting that turns the transient fallback off).
+
+def spice_init(root):
+    """The .spiceinit for decks run here: sign-off's settings and the configuration's init lines.
+
+    Sign-off writes a .spiceinit only beside plain decks, so a command bench must
+    write its own (among its lines the setting that turns the transient fallback off).
     """
     with open(Path(root) / "signoff" / "yamfilt.toml", "rb") as config:
         lines = tomllib.load(config).get("spice", {}).get("init", [])
-    return "\n".join(["set num_threads=1", f"setcs sourcepath = ( $sourcepath '{root}' )", *lines]) + "\n"
+    sourcepath = f"setcs sourcepath = ( $sourcepath '{root}' )"
+    return "\n".join([*SPICE_SETTINGS, sourcepath, *lines]) + "\n"
 
 
 def simulate(folder, text, root):
