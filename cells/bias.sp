@@ -162,7 +162,7 @@ xout1_0 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=53 l=4 as=15.37 ad=15.37 ps=106
 xout1_1 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=53 l=4 as=15.37 ad=15.37 ps=106.58 pd=106.58 $ as xout1_0
 xout2_0 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=54.6 l=4 as=15.834 ad=15.834 ps=109.78 pd=109.78 $ ib2/ib1 = 1.03 from the ladder synthesis
 xout2_1 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=54.6 l=4 as=15.834 ad=15.834 ps=109.78 pd=109.78 $ ib2/ib1 = 1.03 from the ladder synthesis
-xout3 ib3 g2 vss vss sky130_fd_pr__nfet_01v8 w=57.05 l=4 as=16.545 ad=16.545 ps=114.68 pd=114.68 $ ib3/ib1 = 0.538 from the ladder synthesis
+xout3 ib3 g2 vss vss sky130_fd_pr__nfet_01v8 w=56.85 l=4 as=16.487 ad=16.487 ps=114.28 pd=114.28 $ ib3/ib1 = 0.538 from the ladder synthesis
 
 * reference drain held at s
 * The comparators have no tail, so they work with their inputs near either

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and each finding was worked
-into the design. The table keeps every finding, the fix that was taken and the
-run that covers it, with its status after the first cut at the typical corner.
-Figures are schematic ngspice runs of the ota bench (``signoff sim
-signoff/yamfilt.toml ota --corner CORNER``) unless another bench is named.
+The plan was reviewed before design work began, the first landing was reviewed
+again (R12 to R22), and a second reading of the plan gave two more cases (I1 and
+I2). The table keeps every finding, the fix that was taken, the run that covers
+it and its status. Figures are schematic ngspice runs of the ota bench
+(``signoff sim signoff/yamfilt.toml ota --corner CORNER --samples 0``) at ib
+scale 1 unless another bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,100 +19,177 @@ signoff/yamfilt.toml ota --corner CORNER``) unless another bench is named.
      - Covered by
      - Status
    * - R1
-     - Long-channel pfet_01v8 cannot carry its current at 0.55 V, so every
-       row fails at ss_cold.
+     - Long-channel pfet_01v8 cannot carry its current at 0.55 V, so every row
+       fails at ss_cold.
      - fatal
-     - Input and degeneration devices are pfet_01v8 at 0.15 um in 1 um fingers,
-       mirrors, tails and the DAC are lvt, and the pair's gate is driven by a
-       replica loop (vb) that can take it down to vss.
+     - Input and degeneration devices are pfet_01v8 at 0.15 um in 0.55 um
+       fingers (126 a side), mirrors and tails are lvt, and a replica loop
+       drives the pair's gate.
      - ota bench at ss_cold, then every row at ss_cold
-     - Open. At ss_cold the pair carries its 18 nA only with vb at 4 mV and
-       101 mV of source-to-well bias, and the ota bench's AC runs at ss_cold
-       give no transconductance. Listed on signoff/pending.
+     - Closed on the ota bench: at ss_cold the pair carries its current with
+       the gate at 100 mV and 91.6 mV of source-to-well bias, from a Newton
+       operating point.
    * - R2
      - gmin of 1 pS swamps the pseudo-resistors and removes the OTAs' DC
        feedback.
      - serious
-     - gmin = 1e-18 with abstol = 1e-16 in [spice] options, and the project row
-       divider_dc_gain (DC gain over 10 Hz gain, 0.75 to 1.05).
-     - divider_dc_gain at every corner
-     - Met at tt (0.78) and ff_hot (0.99). ss_cold listed.
+     - gmin = 1e-18 with abstol = 1e-16, and the row divider_dc_gain.
+     - divider_dc_gain at every corner and ib scale
+     - Met: 0.81 at ss_cold, 0.98 at tt, 1.00 at ff_hot (ib scale 1).
    * - R3
      - Junction leakage takes over the bulk node at 70 C.
      - serious
-     - Pseudo-resistors of two pfet_01v8 pairs in series at L = 0.3 um, 2.47 pF
-       units, the pair's sources held just below the wells by the replica loop,
-       shared-diffusion fingers, and the project rows junction_share (at most
-       1/3) and source_well_bias (at most 100 mV).
-     - junction_share, source_well_bias at every corner
-     - Met at tt (0.30, -8.6 mV) and ff_hot (0.02, -116 mV). At ss_cold the
-       source is 101 mV forward. One input width does not yet meet both
-       extremes: see below.
+     - Pseudo-resistors of four anti-parallel pairs of 88 fingers, degeneration
+       well moved to vcm, rows junction_share and source_well_bias.
+     - junction_share, source_well_bias
+     - Met: junction share 0.23 at ss_cold, 0.004 at ff_hot.
    * - R4
      - The trimmed cutoff drifts with the source-to-well bias.
      - serious
-     - The replica loop holds the pair's source at the nMOS diode voltage plus
-       about 2.5 UT. The trim bench prints the untrimmed cutoff at all five
-       supply and temperature points.
-     - cutoff_trimmed rows, trim bench record
-     - Open. The trim bench runs, and the cold, low-supply points do not yet
-       give a working filter.
+     - The replica loop holds the pair's drain-source voltage near 4.5 UT, the
+       bias currents follow the reference within 1 %, the trim bench prints
+       every point.
+     - cutoff_trimmed rows, trim bench
+     - See signoff/pending for the trim figures.
    * - R5
      - Output headroom is worst at ff, 70 C, 0.55 V.
      - serious
-     - Self-cascode mirrors, and the locked row thd_hot_low_supply.
-     - thd_hot_low_supply
-     - Run in CI. Its result is on signoff/pending.
+     - Output devices saturated down to 125 mV from each rail;
+       thd_hot_low_supply.
+     - thd_hot_low_supply, ota bench
+     - At ff_hot and 0.55 V with the outputs at 150 mV and 400 mV, gm1 keeps
+       99.8 % of its value at vcm.
    * - R6
      - A stacked nfet mid-rail sits low from body effect.
      - serious
-     - Two diode-connected pfet_01v8_lvt, each in its own well with its bulk on
-       its source, and the project row midrail_error (within 10 mV).
-     - midrail_error at every corner
-     - Met at tt (0.0 mV). The mid-rail alone holds 0.3 mV at ss_cold, but the
-       OTAs' bulk-driven references load vcm there; listed.
+     - Two pfet_01v8_lvt diodes of 20/20 um in own wells, rows midrail_alone
+       and midrail_error.
+     - midrail bench, startup bench
+     - Met on the midrail bench at every corner (0.17 mV at most).
    * - R7
      - The divider loads are missing from the synthesis and the model.
      - serious
-     - The ladder synthesis (python3 -m yamfilt.ladder) carries the divider
-       couplings, the bulk parasitic, OTA output capacitance and conductance and
-       the 2 pF load, and writes cells/ladder.sp.
-     - ac bench fc_hz at mid code, model_fc later
-     - Mid-code fc is 148.1 Hz at tt against 150.0 Hz from the loaded model.
+     - The synthesis carries divider couplings, Cp, Cout, gout and the load.
+     - ac bench fc at mid code
+     - Mid-code fc 149.4 Hz at tt.
    * - R8
      - The CMFB loop cannot be opened in an extracted cell.
      - serious
-     - cmo and cmi are ports, joined in yamfilt, and the cmfb bench places a
-       Tian probe between them on yamfilt_core.
-     - cmfb_pm_1 to cmfb_pm_3
-     - 121, 96 and 115 degrees at tt on the schematic.
+     - cmo and cmi are ports.
+     - cmfb_pm rows
+     - See signoff/pending.
    * - R9
      - eta is lower than planned, so power does not close.
      - serious
-     - eta measured on the ota bench (0.32 at tt), g1 of 27.9 nS at 20 nA a
-       side, power budget 0.40 uW.
+     - g1 of 30 nS from 141 nA an OTA at tt.
      - power
-     - 0.285 uW at tt.
+     - See the README.
    * - R10
      - vL swings more than the output at 10 Hz.
      - minor
-     - THD rows at 500 mVpp. The loaded synthesis peaks vL at 7.6 times the
-       input near the cutoff, above the 5.8 of the unloaded solution.
+     - THD judged at 500 mVpp at the output.
      - thd rows
-     - 0.43 % at tt.
+     - See the README.
    * - R11
      - The range stretch row needs more than the plan gave.
      - minor
-     - None yet.
+     - None.
      - range_stretch
-     - 58.2 dB at tt (243 uV noise, 1 % THD near 680 mVpp), printed as a stretch
-       row.
+     - Printed, stretch.
+   * - R12
+     - The OTA has no operating range.
+     - fatal
+     - Headroom designed at both extremes, saturation_margin row.
+     - saturation_margin at every corner, ib scale 1 and 1.25
+     - Met: 5.5 mV at ss_cold, 7.6 mV at ff_hot. At ib scale 0.35 and ff_hot
+       the pMOS diodes sit at 77 mV to 80 mV (-41 mV), listed.
+   * - R13
+     - Hot diodes fall under 2 UT.
+     - serious
+     - pMOS units of 57.6/8 over 19.2/8, nMOS diode units of 117/4 over 39/4.
+     - saturation_margin
+     - As R12.
+   * - R14
+     - The pseudo-resistor corner reaches the passband at 70 C.
+     - serious
+     - Divider ratio at 1 Hz against 10 Hz, row divider_flat.
+     - divider_flat
+     - Met: 0.994 or more at every corner.
+   * - R15
+     - The OTA gain is 29 dB.
+     - serious
+     - Self-cascode output tops at 18 and 37 times their bottoms, row
+       ota_dc_gain.
+     - ota_dc_gain
+     - Met: 43.6 dB to 45.7 dB.
+   * - R16
+     - Operating points from the transient fallback.
+     - serious
+     - optran with a zero step in every configuration and in the command
+       benches' .spiceinit.
+     - every bench
+     - Closed: a failed Newton point fails the run.
+   * - R17
+     - Rows judged at mid code, and THD at the input.
+     - serious
+     - Filter benches run at their corner's trim code (yamfilt.bench), THD at
+       500 mVpp out.
+     - every filter row
+     - Closed.
+   * - R18
+     - Mismatch spread of unknown cause.
+     - serious
+     - Offsets measured on the ota bench over 10 seeds (differential offset
+       current sigma 0.38 nA, about 13 mV at the heavy input).
+     - mismatch rows
+     - See signoff/pending.
+   * - R19
+     - Wells without junctions.
+     - minor
+     - ps2nw diodes on every well node in yamfilt.sp, areas estimated from the
+       schematic.
+     - midrail and startup rows
+     - Estimated areas, not drawn ones.
+   * - R20
+     - A negative figure under a lone max.
+     - minor
+     - source_well_mv declared as printed.
+     - source_well_bias at ff_hot
+     - Closed (-49 mV at ff_hot).
+   * - R21
+     - The trimmed cutoff drifts with temperature.
+     - serious
+     - Bias drains held at their references' level.
+     - bias_drift rows, cutoff_trimmed rows
+     - Bias drift within 0.63 % at every corner.
+   * - R22
+     - Figures that cannot be remade.
+     - minor
+     - benches/bias.sp and benches/midrail.sp run by signoff sim.
+     - reading doc/ against benches/
+     - Closed.
+   * - I1
+     - Rows judged at mid code: at a fast corner a part with 27 dB after trim
+       could pass the 30 dB row, and the trimmed passband above 87 Hz was never
+       tested.
+     - serious
+     - As R17.
+     - every filter row
+     - Closed.
+   * - I2
+     - The output stage planned with 160 mV to each rail leaves no room for 500
+       mVpp at 0.55 V and 70 C.
+     - serious
+     - 125 mV to each rail, THD run at ff_hot and 0.55 V.
+     - thd_hot_low_supply
+     - See signoff/pending.
 
 Input width at the extreme corners
 ----------------------------------
 
-The ota bench was run once at ss_cold (0.55 V, 0 C) and once at ff_hot (0.65 V,
-70 C) with 32 input fingers a side and the replica gate loop.
+The pair is 126 fingers of 0.55/0.15 um a side (69.3 um), with the degeneration
+at twice that width. Fingers of 0.55 um carry the most current per um at ss,
+0 C. The figures are from the ota bench at ib scale 1.
 
 .. list-table::
    :header-rows: 1
@@ -121,24 +199,26 @@ The ota bench was run once at ss_cold (0.55 V, 0 C) and once at ff_hot (0.65 V,
      - tt
      - ff_hot
    * - source-to-well bias (mV)
-     - 101
-     - -8.6
-     - -116
+     - 91.6
+     - 29.1
+     - -49.4
+   * - gate of the pair (mV)
+     - 99.7
+     - 175
+     - 289
    * - drain headroom of the pair (mV)
-     - 114
-     - 70
-     - 47
+     - 110
+     - 115
+     - 127
    * - junction share of the bulk conductance
-     - not measured (see R1)
-     - 0.30
-     - 0.02
+     - 0.228
+     - 0.027
+     - 0.004
    * - unit-input gm (nS)
-     - not measured (see R1)
+     - 29.3
+     - 28.3
      - 27.9
-     - 22.6
 
-At ff_hot the junction share is small because the sources sit well below the
-wells, so leakage there does not bind this width. At ss_cold the replica loop
-has run out of range (vb at 4 mV) and the pair needs 101 mV of forward bias,
-just over the 100 mV rule, so one width does not yet meet both extremes. A
-wider pair, or an nMOS diode with a lower gate voltage at ss, is the next step.
+One width meets both extremes. At ss_cold and ib scale 1.25 the forward bias
+reaches 98 mV against the 100 mV rule, and the junction share 0.32 against
+one third, so that corner has little margin left.

@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that went into the design or the benches. Every figure here is from a
-schematic ngspice run of the bench named in the entry (the ota, ac, cmfb,
-tones, power or startup deck), made at the time of the failure with the
-circuit as it then was.
+Each entry is a failure met while building the filter, with its cause and the
+fix that went into the design or the benches. Every figure here is from a
+schematic ngspice run of the bench named in the entry (the ota, bias, midrail,
+ac, cmfb, tones, power or startup deck), made at the time of the failure with
+the circuit as it then was. The first entries come from the first cut, the
+later ones from closing the corners.
 
 Bulk nodes carried by the source junction
 -----------------------------------------
@@ -127,3 +128,108 @@ its trim pass selects, and the thd bench put 500 mVpp at the input (about
 the corner's supply and temperature at that code, and the thd deck sets its
 input amplitude from the 10 Hz gain for 500 mVpp at the output. At tt on the
 first-cut schematic the code is 17 and the THD at 500 mVpp out is 0.57 %.
+
+Pseudo-resistors weaker than expected at ss_cold
+------------------------------------------------
+
+A cut-off pfet_01v8 of 0.42/0.3 um gives about 4e-15 S at ss, 0 C, not the
+2e-13 S assumed, so the first cut's junction share at ss_cold would have been
+about 16. A 0.84 um device falls in another model bin and leaks six times less
+again. Each pseudo-resistor device is now 88 fingers of 0.42 um.
+
+One anti-parallel pair across a unit distorts
+---------------------------------------------
+
+With a single anti-parallel pair across each divider unit the ac bench was fine
+but THD was 2.0 % at tt, because the pair's current grows exponentially with
+the signal across it. Each pseudo-resistor is now four pairs in series, which
+keeps each pair within about 1.1 UT at 70 C, and every well of the chain sits
+on one of its two ports.
+
+Mirror tops of mixed lengths
+----------------------------
+
+Diode tops at L = 2 um against copy tops of other lengths gave 5 % to 15 % ratio
+errors and the filter outputs railed at 62 mV. Each mirror family now shares
+one bottom length, and each copy's bottom is sized to match its diode at 27 C.
+
+Common-mode loop gain too low at the extremes
+---------------------------------------------
+
+With 5 nA CMFB sinks the output common mode was 21 mV to 28 mV off vcm at
+21 ms at ss_cold and ff_hot. Half of the cmo current is now sunk by a fixed
+copy of the replica's drain diode, which doubles the loop gain.
+
+B-source reference with temper
+------------------------------
+
+The bench reference written as a B-source on temper made Newton iteration fail
+at ss_cold, intermittently on the ota bench and every time in the whole filter
+(a singular matrix at ota2's gate node). A plain current source with the same
+value computed from the deck's ref_temp parameter converges there. The filter
+decks now take ref_temp from the corner through yamfilt.bench and yamfilt.trim,
+and the ota bench scales its source from the temperature in its control block.
+
+Repeated kit devices made the bulk node noisy
+---------------------------------------------
+
+Input and pseudo-resistor fingers given as m copies of a kit device put about
+5.6e-15 A of numerical noise on the bulk node, against a bulk conductance near
+1e-12 S, and Newton iteration failed in about one run in twelve at ss_cold.
+Each is now one instance with nf fingers. A 1350 um top has no model bin past
+1010 um without ngbehavior=hsa, so it is two instances.
+
+Command benches without hsa binning
+-----------------------------------
+
+The .spiceinit that yamfilt.trim wrote first carried only the thread count and
+the init lines, without ngbehavior=hsa. Multi-finger devices then fell into other
+model bins: at ss_cold the OTA's gate node dropped to 61 mV and at ff_hot gm1
+moved by 10 %. The file now carries every setting that sign-off writes beside a
+plain deck.
+
+Bias currents that followed their drain voltages
+------------------------------------------------
+
+Plain diode-referenced mirrors leave each output drain at another voltage than
+its diode, and in weak inversion that moved ib1 by 6.5 % from 27 C to 70 C. In
+the bias cell every device that sets a current now has its drain held at the
+level of the device it copies: the DAC sums into a copy of the OTA's ib load,
+and two comparators without tails hold the reference drain and the output
+mirror's drain at that node. A cascode or follower on the output could not
+regulate at ff_hot, where the pin sits far above the gate. Weak diode anchors
+and a thick-oxide kick device give Newton iteration a single operating point.
+
+Mid-rail pulled by the wells on vcm
+-----------------------------------
+
+With 6/20 um diodes the mid-rail moved 64 mV under the estimated junction
+current of the OTAs' wells at ss, 0.55 V, 70 C. The diodes are now 20/20 um.
+
+Ladder synthesis on the edge with the new OTA
+---------------------------------------------
+
+The loaded synthesis relies on the OTAs' output conductance for part of its
+terminations. With the new OTA (gout 0.17 nS against 1 nS) it gives a drawn c1
+of -0.56 pF at the measured g1 of 28.3 nS. At g1 = 30 nS it gives 1.1 pF, so the
+bias cell delivers 1.06 times the DAC current to ota1 and the ratios of ota2
+and ota3 follow the new synthesis (1.03 and 0.538).
+
+Passband peaking from the OTAs' excess phase
+--------------------------------------------
+
+With the new OTA the trimmed ac bench peaks near 120 Hz. Three attempts are
+recorded, all on the schematic at the trimmed code:
+
+1. Ladder synthesised for the new OTA at g1 = 28.8 nS with the first-cut
+   bias ratios: +1.19 dB at tt, +1.48 dB at ss_cold.
+2. g1 = 30 nS with the bias ratios 1.06, 1.09 and 0.57: +1.28 dB at tt,
+   +1.58 dB at ss_cold, -0.90 dB at ff_hot (passband_high is 0.5 dB).
+3. The synthesis extended with each OTA's excess phase as a delay (42 us,
+   41 us and 78 us, from 2.4 degrees and 4.3 degrees at 150 Hz): no solution,
+   the drawn c1 falls to -38 pF at a quarter of those delays.
+
+The cause is the phase of the OTA's mirrors: the large self-cascode tops that
+give 44 dB of DC gain put 2.4 degrees of lag on gm at 150 Hz at ota1's current
+and more at ota3's. This row stays open. The next step is an OTA with smaller
+mirror tops and a wiring whose synthesis tolerates the delay.
