@@ -8,7 +8,6 @@ corner's own supply and temperature with the trim pins at that code.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -76,17 +75,12 @@ def main(argv=None):
     parser.add_argument("--measure", choices=sorted(measure.ANALYSES), help="figures read from the deck's data files")
     parser.add_argument("--periods", type=int, default=5, help="fundamental periods analysed at the end (5)")
     parser.add_argument("--expect", nargs="*", default=[], help="figures the deck must print")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    trim.add_signoff_arguments(parser)
     options = parser.parse_args(argv)
-    missing = [name for name in ("dir", "header", "netlist") if not getattr(options, name)]
-    if missing:
-        parser.error("no " + ", ".join(missing) + " given and no SIGNOFF_ variable set")
 
     try:
-        figures = run(Path(options.dir), options.deck, Path(options.header).read_text(),
-                      Path(options.netlist).resolve(), Path.cwd(), options.measure,
+        folder, header, netlist = trim.signoff_inputs(parser, options)
+        figures = run(folder, options.deck, header, netlist, Path.cwd(), options.measure,
                       options.periods, options.expect)
     except (OSError, trim.TrimError, measure.MeasurementError) as error:
         print(f"bench {options.deck}: {error}", file=sys.stderr)

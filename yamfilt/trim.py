@@ -167,19 +167,28 @@ def run(folder, header, netlist, root):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def add_signoff_arguments(parser):
+    """The run folder, header and cell netlist that sign-off hands a command bench."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    options = parser.parse_args(argv)
+
+
+def signoff_inputs(parser, options):
     missing = [name for name in ("dir", "header", "netlist") if not getattr(options, name)]
     if missing:
         parser.error("no " + ", ".join(missing) + " given and no SIGNOFF_ variable set")
+    return Path(options.dir), Path(options.header).read_text(), Path(options.netlist).resolve()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    add_signoff_arguments(parser)
+    options = parser.parse_args(argv)
 
     try:
-        header = Path(options.header).read_text()
-        figures = run(Path(options.dir), header, Path(options.netlist).resolve(), Path.cwd())
+        folder, header, netlist = signoff_inputs(parser, options)
+        figures = run(folder, header, netlist, Path.cwd())
     except (OSError, TrimError, measure.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
