@@ -2,13 +2,13 @@
 
 * summing divider, 2:1:1 units of 2.47 pF
 xcp1a bp in1p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ top plate on the bulk node
-xcp1b bp in1p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcp2 bp in2p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcp3 bp in3p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcn1a bn in1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcn1b bn in1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcn2 bn in2n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcn3 bn in3n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcp1b bp in1p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ second heavy unit, 2:1:1 weights
+xcp2 bp in2p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ light unit, one quarter of the divider
+xcp3 bp in3p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ light unit, one quarter of the divider
+xcn1a bn in1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ mirror of xcp1a on the n side
+xcn1b bn in1n sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ mirror of xcp1b on the n side
+xcn2 bn in2n sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ mirror of xcp2 on the n side
+xcn3 bn in3n sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ mirror of xcp3 on the n side
 
 * pseudo-resistors, one across every unit
 xrp1a in1p bp pseudo
@@ -30,12 +30,12 @@ xt2b wt2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=
 
 * gate bias, replica of the pair held 4.5 ut above its drain diode
 xrst sr ib wrs vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit
-xrsb wrs ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49
+xrsb wrs ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
 xvbt vb ib wvb vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit, load of the gate node
-xvbb wvb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49
+xvbb wvb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
 xr dr vb sr vcm sky130_fd_pr__pfet_01v8 w=23.1 l=0.15 nf=42 as=3.349 ad=3.349 ps=35.28 pd=35.28 $ a third of the pair at a third of its current
 xrdt dr dr wrd vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ one unit of the pair's drain diode
-xrdb wrd dr vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29
+xrdb wrd dr vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29 $ diode unit bottom, as in the pair's drain diodes
 xna vb sr vss vss sky130_fd_pr__nfet_01v8_lvt w=2.7 l=9 as=0.3915 ad=0.3915 ps=2.99 pd=2.99 $ w/l a 24th of the diode unit sets the pair's vds near 4.5 ut
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ dominant pole of the gate loop
 
@@ -77,42 +77,42 @@ xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.2 l=8 as=7.279 ad=7.279 ps=
 
 * fixed sources
 xfpt outp ib wfp vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99
+xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
 xfnt outn ib wfn vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99
+xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
 
 * cmfb sinks
 xkpt outp cmi wkp vss sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 as=65.25 ad=65.25 ps=450.3 pd=450.3 $ one unit with the output top
-xkpb wkp cmi vss vss sky130_fd_pr__nfet_01v8_lvt w=32.7 l=4 as=4.742 ad=4.742 ps=32.99 pd=32.99
+xkpb wkp cmi vss vss sky130_fd_pr__nfet_01v8_lvt w=32.7 l=4 as=4.742 ad=4.742 ps=32.99 pd=32.99 $ bottom sized so the copy matches its diode at 27 C
 xknt outn cmi wkn vss sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 as=65.25 ad=65.25 ps=450.3 pd=450.3 $ one unit with the output top
-xknb wkn cmi vss vss sky130_fd_pr__nfet_01v8_lvt w=32.7 l=4 as=4.742 ad=4.742 ps=32.99 pd=32.99
+xknb wkn cmi vss vss sky130_fd_pr__nfet_01v8_lvt w=32.7 l=4 as=4.742 ad=4.742 ps=32.99 pd=32.99 $ bottom sized so the copy matches its diode at 27 C
 
 * cmfb, bulk-driven difference pairs
 xtat ta ib wta vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit a pair
-xtab wta ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49
+xtab wta ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
 xtct tc ib wtc vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit a pair
-xtcb wtc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49
+xtcb wtc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
 xda cx vb ta outp sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
 xdb cmo vb ta vcm sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
 xdc cx vb tc outn sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
 xdd cmo vb tc vcm sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
 xcxt cx cx wcx vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ one diode unit
-xcxb wcx cx vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29
+xcxb wcx cx vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29 $ diode unit bottom, as in the pair's drain diodes
 
 * half of the cmo current is sunk at a fixed level, so the cmfb loop gain is doubled
 xcot cmo cmo wco vss sky130_fd_pr__nfet_01v8_lvt w=58.5 l=4 as=8.482 ad=8.482 ps=58.79 pd=58.79 $ half a diode unit
-xcob wco cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79
+xcob wco cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79 $ half a diode unit bottom
 xcft cmo dr wcf vss sky130_fd_pr__nfet_01v8_lvt w=58.5 l=4 as=8.482 ad=8.482 ps=58.79 pd=58.79 $ half a unit from the replica diode
-xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79
+xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79 $ half a diode unit bottom
 .ends ota
 
 .subckt pseudo a b
 xa1 m1 a a a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ four anti-parallel pairs in series keep each pair within 1.1 ut at 70 C
-xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48
+xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa1, same size
 xa2 m2 m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ wells on the two ports, none inside the chain
-xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48
+xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa2, same size
 xa3 m3 m2 m2 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 0.42/0.3 um fingers, the leakiest bin at ss 0 C for its rise to ff 70 C
-xb3 m2 m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48
+xb3 m2 m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa3, same size
 xa4 b m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 88 fingers set the conductance at ss 0 C
-xb4 m3 b b b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48
+xb4 m3 b b b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa4, same size
 .ends pseudo

@@ -11,12 +11,12 @@ import matplotlib.pyplot as plt
 
 from yamfilt import ladder, measure
 
-run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/yamfilt/spec/ac/tt")
+run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/yamfilt/spec/ac/tt/bench")
 columns = measure.read_wrdata(run / "ac.dat", scale="frequency", names=("vd",))
 frequency, response = columns["frequency"], columns["vd"]
 
 figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-axes.semilogx(frequency, 20 * np.log10(np.abs(response)), label="schematic, ac bench at tt, mid code")
+axes.semilogx(frequency, 20 * np.log10(np.abs(response)), label="schematic, ac bench at tt, trimmed code")
 axes.semilogx(frequency, 20 * np.log10(np.abs(ladder.target_response(frequency))), "--", label="elliptic target")
 axes.set_xlim(1, 2000)
 axes.set_ylim(-60, 5)
