@@ -24,11 +24,10 @@ def deck_at_code(deck_text, header, netlist, code):
     if not any(line.lower().startswith(".control") for line in body):
         raise trim.TrimError("the deck has no .control block")
 
-    bits = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
     text = [title, trim.point_header(header, *trim.header_point(header)), f".include {netlist}"]
     for line in body:
         if line.lower().startswith(".control"):
-            text.append(f".param {bits}")
+            text.append(trim.bits_param(code))
         text.append(line)
     return "\n".join(text) + "\n"
 

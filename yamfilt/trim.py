@@ -61,6 +61,11 @@ def header_point(text):
     return vdd, temp
 
 
+def bits_param(code):
+    """The .param line that sets the trim pins' levels for a code."""
+    return ".param " + " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
+
+
 def deck(header, netlist, root, points, code):
     """One ac run at the code for each (vdd, temp) point, each into its own file.
 
@@ -68,7 +73,6 @@ def deck(header, netlist, root, points, code):
     alterparam and reset, and the temperature by option temp after the reset,
     because reset restores the deck's own .temp.
     """
-    bits = " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
     runs = []
     for vdd, temp in points:
         runs += [f"alterparam vdd={vdd:g}", f"alterparam ref_temp={temp:g}", "reset", f"option temp={temp:g}",
@@ -79,7 +83,7 @@ def deck(header, netlist, root, points, code):
 {point_header(header, *points[0])}
 .include {netlist}
 .include {root}/benches/fixture.sp
-.param {bits}
+{bits_param(code)}
 vsp sp 0 dc {{vdd/2}} ac 0.5
 vsn sn 0 dc {{vdd/2}} ac -0.5
 xdut inp inn outp outn iref trim4 trim3 trim2 trim1 trim0 vcm vdd 0 yamfilt
