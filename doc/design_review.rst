@@ -50,7 +50,10 @@ scale 1 unless another bench is named.
        bias currents follow the reference within 1 %, the trim bench prints
        every point.
      - cutoff_trimmed rows, trim bench
-     - See signoff/pending for the trim figures.
+     - Open. gm/I follows the gate-to-well voltage, not the source-to-well
+       bias: at tt gm1 moves -6 % to +7 % over 0 C to 70 C with the loop, and
+       within 2.2 % with the gate-to-well voltage held, which leaves the pair
+       49 mV short of 4 UT at 70 C (three attempts in the failure notes).
    * - R5
      - Output headroom is worst at ff, 70 C, 0.55 V.
      - serious

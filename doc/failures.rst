@@ -233,3 +233,45 @@ The cause is the phase of the OTA's mirrors: the large self-cascode tops that
 give 44 dB of DC gain put 2.4 degrees of lag on gm at 150 Hz at ota1's current
 and more at ota3's. This row stays open. The next step is an OTA with smaller
 mirror tops and a wiring whose synthesis tolerates the delay.
+
+Trimmed cutoff drift from the pair's gate-to-well voltage
+---------------------------------------------------------
+
+The trim bench moves the trimmed cutoff by +10 % from 0 C to 70 C and by -5 %
+from 0.55 V to 0.65 V. The ota bench at tt with its PTAT source gives the same
+spread in gm1: 26.6, 28.3 and 30.2 nS at 0 C, 27 C and 70 C, and 29.0, 28.3
+and 27.5 nS at 0.55 V, 0.6 V and 0.65 V. Over these points the replica loop
+moves the gate-to-well voltage (vb less vcm) from -184 mV to -40 mV over
+temperature and from -93 mV to -157 mV over supply, and gm1 follows it at about
+0.08 % a millivolt. In weak inversion the bulk coefficient (n - 1)/n is set by
+the surface potential, which the gate-to-well voltage sets, so gm/I is flat only
+when that voltage is. Three attempts, each on a scratch copy of the ota bench
+at ib scale 1 with the loop's output (xna) replaced by an ideal source:
+
+1. Source-to-well bias held at 29 mV (its 27 C value): gm1 25.8, 28.3 and
+   30.0 nS at 0 C, 27 C and 70 C, flat over supply (28.2 and 28.1 nS), and the
+   pair's drain-source voltage falls to 85 mV at 0 C and 90 mV at 0.55 V
+   (saturation margin -9.7 mV and -13.6 mV). The temperature drift is worse at
+   0 C, so the earlier reading that the loop should hold the source-to-well
+   bias was wrong.
+2. Gate-to-well voltage held at -125 mV: gm1 27.7, 28.3 and 28.0 nS over
+   temperature and 28.3 and 28.1 nS over supply, within 2.2 %. The pair's
+   source then falls 2.2 mV/K while its nMOS diode loads fall about 1.0 mV/K,
+   so its drain-source voltage drops to 69 mV at 70 C and 92 mV at 0.55 V
+   (margin -49 mV and -12 mV). The same fixed voltage at ss_cold needs 119 mV
+   of forward source-to-well bias (junction share 0.49, divider ratio 0.65),
+   and at ff_hot leaves the pair 65 mV (margin -54 mV).
+3. As 2, with the pair's nMOS diode units and their copies' bottoms 2.5 times
+   wider to lower the drains: the drain-source voltage at 70 C rises to 98 mV
+   (margin -20.5 mV) and gm1 spreads 3.7 % over temperature, since the copies'
+   tops were left as they were. This was run at tt only.
+
+The rows cutoff_trimmed_low, cutoff_trimmed_high and their mismatch rows stay
+open. With diode loads at the pair's drains and 0.55 V of supply, the pair
+cannot hold both its gate-to-well voltage and 4 UT of drain headroom at 70 C,
+and the gate-to-well voltage that keeps gm/I flat differs between process
+corners by more than the junction rows allow. The next step is a pair load
+that holds its drains at a level set from the pair's sources (so the sources
+may follow a fixed gate-to-well voltage), with the gate-to-well voltage taken
+from a process-tracking reference whose temperature coefficient is cancelled,
+or a constant-gm tuning loop on a replica.
