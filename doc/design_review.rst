@@ -225,3 +225,88 @@ at twice that width. Fingers of 0.55 um carry the most current per um at ss,
 One width meets both extremes. At ss_cold and ib scale 1.25 the forward bias
 reaches 98 mV against the 100 mV rule, and the junction share 0.32 against
 one third, so that corner has little margin left.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at three crossings outside CI, on the
+schematic of commit a696e5f (the circuit of the CI run on c56ff99): at ss,
+0.55 V, 70 C (``signoff sim signoff/yamfilt.toml BENCH --corner ss_cold --at
+temp=70 --samples 0``), at ff, 0.55 V, 0 C (``--corner ff_hot --at vdd=0.55 --at
+temp=0``), and with passives against transistors, ss devices with low
+resistors and capacitors at 0.55 V, 0 C and ff devices with high ones at
+0.65 V, 70 C (two extra corners, ss_rc_low and ff_rc_high, in a scratch
+configuration that includes signoff/yamfilt.toml). The ota figures are at ib
+scale 1, the ac bench at the code that the crossing's own trim pass selects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0.55 V, 70 C
+     - ff, 0.55 V, 0 C
+     - ss devices, low passives
+     - ff devices, high passives
+   * - ota: gm1 (nS)
+     - 31.0
+     - 25.5
+     - 29.2
+     - 27.9
+   * - ota: source-to-well bias (mV)
+     - 38.9
+     - 55.9
+     - 91.6
+     - -49.4
+   * - ota: saturation margin (mV)
+     - 11.7
+     - 10.7
+     - 5.5
+     - 7.6
+   * - ota: junction share
+     - 0.110
+     - 0.018
+     - 0.228
+     - 0.004
+   * - bias: drift of ib1 against PTAT (%)
+     - 0.07
+     - -0.02
+     - -0.13
+     - 0.06
+   * - bias: least headroom (UT)
+     - 7.0
+     - 8.6
+     - 4.4
+     - 11.4
+   * - midrail: vcm less vdd/2 (mV)
+     - 5.7
+     - 0.0
+     - 0.1
+     - 0.2
+   * - ac: trim code (mid-code cutoff)
+     - 18 (143.5 Hz)
+     - 14 (155.5 Hz)
+     - 7 (179.3 Hz)
+     - 27 (124.4 Hz)
+   * - ac: lowest passband gain (dB)
+     - -0.49
+     - -0.18
+     - -0.13
+     - -1.05
+   * - ac: highest passband gain (dB)
+     - 0.01
+     - 1.27
+     - 1.76
+     - -0.83
+   * - ac: 10 Hz less 450 Hz (dB)
+     - 35.4
+     - 35.6
+     - 35.2
+     - 36.4
+
+Every OTA, bias and mid-rail row holds at the crossings, the ota rows at ib
+scale 0.35, 1 and 1.25. The passband peak of passband_high reaches 1.76 dB with
+ss devices and low capacitors, where the mid-code cutoff is highest and the
+code lowest; it is the same open row. The bias bench prints a switch drop of
+39 mV and 70 mV at the first two crossings against the 10 mV of dac_switch_drop,
+a row held at ss_cold only, because elsewhere a closed switch's drop is matched
+by the reference switch (dac_law holds within 0.23 % at every crossing).
