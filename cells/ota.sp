@@ -107,12 +107,20 @@ xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=
 .ends ota
 
 .subckt pseudo a b
-xa1 m1 a a a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ four anti-parallel pairs in series keep each pair within 1.1 ut at 70 C
-xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa1, same size
-xa2 m2 m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ wells on the two ports, none inside the chain
-xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa2, same size
-xa3 m3 m2 m2 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 0.42/0.3 um fingers, the leakiest bin at ss 0 C for its rise to ff 70 C
-xb3 m2 m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa3, same size
-xa4 b m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 88 fingers set the conductance at ss 0 C
-xb4 m3 b b b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa4, same size
+xa1 m1 a a a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ eight anti-parallel pairs in series keep each pair within 0.65 ut at 70 C for 150 mV across
+xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa1, same size
+xa2 m2 m1 m1 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ wells on the two ports, none inside the chain
+xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa2, same size
+xa3 m3 m2 m2 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb3 m2 m3 m3 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa3, same size
+xa4 m4 m3 m3 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb4 m3 m4 m4 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa4, same size
+xa5 m5 m4 m4 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ 0.42/0.3 um fingers, the leakiest bin at ss 0 C for its rise to ff 70 C
+xb5 m4 m5 m5 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa5, same size
+xa6 m6 m5 m5 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb6 m5 m6 m6 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa6, same size
+xa7 m7 m6 m6 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb7 m6 m7 m7 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa7, same size
+xa8 b m7 m7 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ 176 fingers, twice the four-pair chain's, keep its conductance at ss 0 C
+xb8 m7 b b b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa8, same size
 .ends pseudo
