@@ -70,16 +70,16 @@ xsnt outn d2 wsn vss sky130_fd_pr__nfet_01v8_lvt w=675 l=1.5 m=2 mult=2 as=97.88
 xsnb wsn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=98 l=4 as=14.21 ad=14.21 ps=98.29 pd=98.29 $ three units, trimmed to copy the diode at 27 C
 
 * output sources
-xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=453.6 l=4 as=65.77 ad=65.77 ps=453.9 pd=453.9 $ top 18 times the bottom for output resistance
-xopb wop p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.2 l=8 as=7.279 ad=7.279 ps=50.49 pd=50.49 $ three units, trimmed to copy the diode at 27 C
-xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=453.6 l=4 as=65.77 ad=65.77 ps=453.9 pd=453.9 $ top 18 times the bottom for output resistance
-xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.2 l=8 as=7.279 ad=7.279 ps=50.49 pd=50.49 $ three units, trimmed to copy the diode at 27 C
+xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 holds the copy to 130 mV below vdd at ff 70 C
+xopb wop p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
+xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 holds the copy to 130 mV below vdd at ff 70 C
+xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
 
 * fixed sources
-xfpt outp ib wfp vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
-xfnt outn ib wfn vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
+xfpt outp ib wfp vdd sky130_fd_pr__pfet_01v8_lvt w=105.6 l=8 as=15.31 ad=15.31 ps=105.9 pd=105.9 $ one unit with the output top, same ratio and length
+xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=8 as=2.552 ad=2.552 ps=17.89 pd=17.89 $ bottom sized so the copy matches its diode at 27 C
+xfnt outn ib wfn vdd sky130_fd_pr__pfet_01v8_lvt w=105.6 l=8 as=15.31 ad=15.31 ps=105.9 pd=105.9 $ one unit with the output top, same ratio and length
+xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=8 as=2.552 ad=2.552 ps=17.89 pd=17.89 $ bottom sized so the copy matches its diode at 27 C
 
 * cmfb sinks
 xkpt outp cmi wkp vss sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 as=65.25 ad=65.25 ps=450.3 pd=450.3 $ one unit with the output top

@@ -233,3 +233,84 @@ The cause is the phase of the OTA's mirrors: the large self-cascode tops that
 give 44 dB of DC gain put 2.4 degrees of lag on gm at 150 Hz at ota1's current
 and more at ota3's. This row stays open. The next step is an OTA with smaller
 mirror tops and a wiring whose synthesis tolerates the delay.
+
+Distortion at ff_hot and 0.55 V
+-------------------------------
+
+The thd bench at ff_hot and 0.55 V (row thd_hot_low_supply) read 1.49 % at
+500 mVpp differential out (run build/hB/thd, code 14, schematic), against 1 %.
+The same deck with the inner nodes saved shows the distortion before the OTAs'
+pairs: the third harmonic at each pair's drains is the one at its bulk nodes
+times the pair's gain, within 2 %. Most of the bulk nodes' third harmonic comes
+back from the ladder nodes (v1, vl and the output). The divider itself adds
+some in ota1 and ota2 (0.76 mV and 0.41 mV against bulk fundamentals of
+15.6 mV and 11.1 mV).
+
+Each suspect was replaced by a linear element in a scratch copy of the cells,
+at the same code and supply (runs under build/hB/scratch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change in the scratch copy
+     - THD
+   * - none
+     - 1.49 %
+   * - every pseudo-resistor replaced by 44.6 GOhm, its conductance at zero bias
+     - 0.90 %
+   * - output devices of every OTA moved 30 mV further from their rails
+     - 0.86 %
+   * - the same, 60 mV
+     - 0.65 %
+   * - the same, 200 mV
+     - 0.54 %
+   * - pMOS output devices only, 200 mV
+     - 0.66 %
+   * - nMOS output devices only, 200 mV
+     - 1.23 %
+   * - output devices 200 mV further and linear pseudo-resistors
+     - 0.03 %
+   * - CMFB reference 12 mV lower (output common mode 0.277 V instead of 0.288 V)
+     - 1.32 %
+
+The rails were moved through ideal level shifts on the gates, so every device
+kept its currents. Two causes follow. The first is the output stage near the
+rails. vl swings 153 mV a side and the output 122 mV a side, around 0.283 V
+and 0.288 V, so vl reaches 0.436 V, 114 mV below vdd. A weak-inversion source
+loses current as exp(-VSD/UT) there. The old pMOS output source has 0.13 nS at
+mid-rail, 2.9 nS at 0.40 V and 10.8 nS at 0.44 V at ff 70 C. The output stage
+stands at about 24 nA a side, about 35 times the peak signal current of
+ota2, so the current lost near the rail is a large error. The pMOS side
+dominates because it loses current sooner than the nMOS side and the common
+mode sits 8 mV to 13 mV above vcm. The second cause is the pseudo-resistors.
+At ff 70 C one has 22 pS at zero bias, a seventh of a unit capacitor's
+admittance at 10 Hz, and 12 % more than that at 100 mV across. The light
+units carry up to 150 mV.
+
+Two changes were recorded, each judged at ff_hot and 0.55 V on the schematic:
+
+1. Each pseudo-resistor is eight anti-parallel pairs in series of 176
+   fingers, so its small-signal conductance is unchanged and each pair sees
+   half the voltage: 1.13 % (run build/hB/thd_a1).
+2. In addition, every pMOS output source is a self-cascode with its top at six
+   times the bottom and L = 8 um (317.4/8 over 52.9/8 for the signal sources,
+   105.6/8 over 17.6/8 for the fixed ones). Each copies the old device within
+   0.3 % at tt 27 C and ff 70 C, and at 0.42 V it has 4.4 nS against 5.7 nS:
+   0.95 % (run build/hB/thd_a2). The row is met.
+
+With the second change the thd bench gives 0.09 % at tt (0.26 % at 0.55 V),
+0.17 % at ss_cold and 0.33 % at ff_hot's own 0.65 V (runs build/hB/thd_a2_tt,
+thd_a2_ss and thd_a2_ff). The ac bench gives
+a passband low of -1.35 dB at ff_hot, where it was -1.20 dB, and -0.19 dB,
++1.11 dB and 35.5 dB of stopband at tt (runs build/hB/ac_a2_ff and ac_a2_tt).
+The lower passband edge falls because the new sources raise the differential
+output conductance at ib scale 1 from 0.145 nS to 0.180 nS at ff_hot. The ota
+bench still meets every project row. Its lowest DC gain is 43.5 dB at ff_hot
+and 42.3 dB at ss_cold, against 45.4 dB and 43.6 dB before, and the junction
+share at ss_cold falls from 0.277 to 0.245 (runs build/hB/ota_a2_ff and
+ota_a2_ss).
+
+The margin is small. Centring the output common mode gives the most of what is
+left: with the CMFB reference 12 mV lower, the scratch copy of the second
+change reads 0.79 %. The drawn OTA still has the four-pair pseudo-resistors
+and the old output sources, so its layout must follow these sizes.
