@@ -70,9 +70,9 @@ xsnt outn d2 wsn vss sky130_fd_pr__nfet_01v8_lvt w=675 l=1.5 m=2 mult=2 as=97.88
 xsnb wsn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=98 l=4 as=14.21 ad=14.21 ps=98.29 pd=98.29 $ three units, trimmed to copy the diode at 27 C
 
 * output sources
-xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 holds the copy to 130 mV below vdd at ff 70 C
+xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 loses less current near vdd at ff 70 C
 xopb wop p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
-xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 holds the copy to 130 mV below vdd at ff 70 C
+xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 loses less current near vdd at ff 70 C
 xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
 
 * fixed sources
