@@ -70,16 +70,16 @@ xsnt outn d2 wsn vss sky130_fd_pr__nfet_01v8_lvt w=675 l=1.5 m=2 mult=2 as=97.88
 xsnb wsn d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=98 l=4 as=14.21 ad=14.21 ps=98.29 pd=98.29 $ three units, trimmed to copy the diode at 27 C
 
 * output sources
-xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=453.6 l=4 as=65.77 ad=65.77 ps=453.9 pd=453.9 $ top 18 times the bottom for output resistance
-xopb wop p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.2 l=8 as=7.279 ad=7.279 ps=50.49 pd=50.49 $ three units, trimmed to copy the diode at 27 C
-xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=453.6 l=4 as=65.77 ad=65.77 ps=453.9 pd=453.9 $ top 18 times the bottom for output resistance
-xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.2 l=8 as=7.279 ad=7.279 ps=50.49 pd=50.49 $ three units, trimmed to copy the diode at 27 C
+xopt outp p2 wop vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 loses less current near vdd at ff 70 C
+xopb wop p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
+xont outn p1 won vdd sky130_fd_pr__pfet_01v8_lvt w=317.4 l=8 as=46.02 ad=46.02 ps=317.7 pd=317.7 $ top 6 times the bottom at l=8 loses less current near vdd at ff 70 C
+xonb won p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.9 l=8 as=7.67 ad=7.67 ps=53.19 pd=53.19 $ three units, trimmed to copy the diode at 27 C
 
 * fixed sources
-xfpt outp ib wfp vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
-xfnt outn ib wfn vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=4 as=21.92 ad=21.92 ps=151.5 pd=151.5 $ one unit with the output top
-xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.7 l=8 as=2.421 ad=2.421 ps=16.99 pd=16.99 $ bottom sized so the copy matches its diode at 27 C
+xfpt outp ib wfp vdd sky130_fd_pr__pfet_01v8_lvt w=105.6 l=8 as=15.31 ad=15.31 ps=105.9 pd=105.9 $ one unit with the output top, same ratio and length
+xfpb wfp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=8 as=2.552 ad=2.552 ps=17.89 pd=17.89 $ bottom sized so the copy matches its diode at 27 C
+xfnt outn ib wfn vdd sky130_fd_pr__pfet_01v8_lvt w=105.6 l=8 as=15.31 ad=15.31 ps=105.9 pd=105.9 $ one unit with the output top, same ratio and length
+xfnb wfn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=8 as=2.552 ad=2.552 ps=17.89 pd=17.89 $ bottom sized so the copy matches its diode at 27 C
 
 * cmfb sinks
 xkpt outp cmi wkp vss sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 as=65.25 ad=65.25 ps=450.3 pd=450.3 $ one unit with the output top
@@ -107,12 +107,20 @@ xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=
 .ends ota
 
 .subckt pseudo a b
-xa1 m1 a a a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ four anti-parallel pairs in series keep each pair within 1.1 ut at 70 C
-xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa1, same size
-xa2 m2 m1 m1 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ wells on the two ports, none inside the chain
-xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa2, same size
-xa3 m3 m2 m2 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 0.42/0.3 um fingers, the leakiest bin at ss 0 C for its rise to ff 70 C
-xb3 m2 m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa3, same size
-xa4 b m3 m3 b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ 88 fingers set the conductance at ss 0 C
-xb4 m3 b b b sky130_fd_pr__pfet_01v8 w=36.96 l=0.3 nf=88 as=5.359 ad=5.359 ps=62.48 pd=62.48 $ anti-parallel to xa4, same size
+xa1 m1 a a a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ eight anti-parallel pairs in series keep each pair within 0.65 ut at 70 C for 150 mV across
+xb1 a m1 m1 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa1, same size
+xa2 m2 m1 m1 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ wells on the two ports, none inside the chain
+xb2 m1 m2 m2 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa2, same size
+xa3 m3 m2 m2 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb3 m2 m3 m3 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa3, same size
+xa4 m4 m3 m3 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb4 m3 m4 m4 a sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa4, same size
+xa5 m5 m4 m4 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ 0.42/0.3 um fingers, the leakiest bin at ss 0 C for its rise to ff 70 C
+xb5 m4 m5 m5 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa5, same size
+xa6 m6 m5 m5 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb6 m5 m6 m6 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa6, same size
+xa7 m7 m6 m6 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ same size as xa1
+xb7 m6 m7 m7 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa7, same size
+xa8 b m7 m7 b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ 176 fingers, twice the four-pair chain's, keep its conductance at ss 0 C
+xb8 m7 b b b sky130_fd_pr__pfet_01v8 w=73.92 l=0.3 nf=176 as=10.72 ad=10.72 ps=124.96 pd=124.96 $ anti-parallel to xa8, same size
 .ends pseudo
