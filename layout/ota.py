@@ -335,12 +335,12 @@ def build(name, rows, arrays, ports):
 
 # the ota: name, model, w, l, fingers, drain, gate, source, bulk (um)
 
-def pseudo(name, a, b, fingers=88):
-    """Four anti-parallel pairs of cut-off pfets in series from a to b, the first two pairs in the
-    well of a and the last two in the well of b."""
-    chain, devices = [a, name + "1", name + "2", name + "3", b], []
-    for k in range(4):
-        near, far, bulk = chain[k], chain[k + 1], a if k < 2 else b
+def pseudo(name, a, b, fingers=176, pairs=8):
+    """Anti-parallel pairs of cut-off pfets in series from a to b, the first half of the pairs in
+    the well of a and the rest in the well of b."""
+    chain, devices = [a, *(f"{name}{k}" for k in range(1, pairs)), b], []
+    for k in range(pairs):
+        near, far, bulk = chain[k], chain[k + 1], a if k < pairs // 2 else b
         devices += [(f"{name}a{k + 1}", "pfet_01v8", 0.42 * fingers, 0.3, fingers, far, near, near, bulk),
                     (f"{name}b{k + 1}", "pfet_01v8", 0.42 * fingers, 0.3, fingers, near, far, far, bulk)]
     return devices
@@ -374,14 +374,14 @@ DEVICES = [
     ("xp1b", "pfet_01v8_lvt", 57.6, 8, 3, "wp1", "p1", "vdd", "vdd"),
     ("xp2t", "pfet_01v8_lvt", 172.8, 8, 9, "p2", "p2", "wp2", "vdd"),
     ("xp2b", "pfet_01v8_lvt", 57.6, 8, 3, "wp2", "p2", "vdd", "vdd"),
-    ("xopt", "pfet_01v8_lvt", 453.6, 4, 24, "outp", "p2", "wop", "vdd"),
-    ("xopb", "pfet_01v8_lvt", 50.2, 8, 3, "wop", "p2", "vdd", "vdd"),
-    ("xont", "pfet_01v8_lvt", 453.6, 4, 24, "outn", "p1", "won", "vdd"),
-    ("xonb", "pfet_01v8_lvt", 50.2, 8, 3, "won", "p1", "vdd", "vdd"),
-    ("xfpt", "pfet_01v8_lvt", 151.2, 4, 8, "outp", "ib", "wfp", "vdd"),
-    ("xfpb", "pfet_01v8_lvt", 16.7, 8, 1, "wfp", "ib", "vdd", "vdd"),
-    ("xfnt", "pfet_01v8_lvt", 151.2, 4, 8, "outn", "ib", "wfn", "vdd"),
-    ("xfnb", "pfet_01v8_lvt", 16.7, 8, 1, "wfn", "ib", "vdd", "vdd"),
+    ("xopt", "pfet_01v8_lvt", 317.4, 8, 18, "outp", "p2", "wop", "vdd"),
+    ("xopb", "pfet_01v8_lvt", 52.9, 8, 3, "wop", "p2", "vdd", "vdd"),
+    ("xont", "pfet_01v8_lvt", 317.4, 8, 18, "outn", "p1", "won", "vdd"),
+    ("xonb", "pfet_01v8_lvt", 52.9, 8, 3, "won", "p1", "vdd", "vdd"),
+    ("xfpt", "pfet_01v8_lvt", 105.6, 8, 6, "outp", "ib", "wfp", "vdd"),
+    ("xfpb", "pfet_01v8_lvt", 17.6, 8, 1, "wfp", "ib", "vdd", "vdd"),
+    ("xfnt", "pfet_01v8_lvt", 105.6, 8, 6, "outn", "ib", "wfn", "vdd"),
+    ("xfnb", "pfet_01v8_lvt", 17.6, 8, 1, "wfn", "ib", "vdd", "vdd"),
     ("xrdt", "nfet_01v8_lvt", 117, 4, 6, "dr", "dr", "wrd", "vss"),
     ("xrdb", "nfet_01v8_lvt", 39, 4, 2, "wrd", "dr", "vss", "vss"),
     ("xna", "nfet_01v8_lvt", 2.7, 9, 1, "vb", "sr", "vss", "vss"),
