@@ -52,10 +52,10 @@ xn2t d2 d2 wn2 vss sky130_fd_pr__nfet_01v8_lvt w=351 l=4 as=50.89 ad=50.89 ps=35
 xn2b wn2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ w/l 7.3 a unit, 4 ut at ff 70 C and the pair's vds at ss 0 C
 
 * copies into the pmos diodes
-xq1t p1 d1 wq1 vss sky130_fd_pr__nfet_01v8_lvt w=175.2 l=4 as=25.4 ad=25.4 ps=175.5 pd=175.5 $ top equal to the bottom, p1 sits near 5 ut at ss 0 C
-xq1b wq1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=175.2 l=4 as=25.4 ad=25.4 ps=175.5 pd=175.5 $ same composite w/l as the diode
-xq2t p2 d2 wq2 vss sky130_fd_pr__nfet_01v8_lvt w=175.2 l=4 as=25.4 ad=25.4 ps=175.5 pd=175.5 $ top equal to the bottom, p1 sits near 5 ut at ss 0 C
-xq2b wq2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=175.2 l=4 as=25.4 ad=25.4 ps=175.5 pd=175.5 $ same composite w/l as the diode
+xq1t p1 d1 wq1 vss sky130_fd_pr__nfet_01v8_lvt w=118.8 l=4 as=17.23 ad=17.23 ps=119.1 pd=119.1 $ top a third of the bottom leaves the copy more vds under p1 at ss 0 C
+xq1b wq1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=356.4 l=4 as=51.68 ad=51.68 ps=356.7 pd=356.7 $ same composite w/l as the diode
+xq2t p2 d2 wq2 vss sky130_fd_pr__nfet_01v8_lvt w=118.8 l=4 as=17.23 ad=17.23 ps=119.1 pd=119.1 $ top a third of the bottom leaves the copy more vds under p2 at ss 0 C
+xq2b wq2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=356.4 l=4 as=51.68 ad=51.68 ps=356.7 pd=356.7 $ same composite w/l as the diode
 
 * pmos diodes
 xp1t p1 p1 wp1 vdd sky130_fd_pr__pfet_01v8_lvt w=172.8 l=8 as=25.06 ad=25.06 ps=173.1 pd=173.1 $ three bias units
