@@ -5,13 +5,13 @@ xdut vcm vdd 0 midrail
 
 * n-well of the three otas' vcm devices and of the lower diode, to the
 * substrate, at an estimated area and perimeter
-dwell 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=2000 pj=600
+dwell 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=2200 pj=1000
 
-* p+ junctions of those devices on their wells (3 x 588 fingers of
+* p+ junctions of those devices on their wells (3 x 714 fingers of
 * 0.55/0.15 um), 50 mV forward or reverse, with the channels off
 eref jref 0 vcm 0 1
 vjunction jsrc jref dc 0.05
-xjunction jsrc jsrc jsrc vcm sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=141 ad=141 ps=1482 pd=1482
+xjunction jsrc jsrc jsrc vcm sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=171 ad=171 ps=1800 pd=1800
 
 .control
 * vcm with the junctions forward, then reverse

@@ -88,22 +88,23 @@ xknt outn cmi wkn vss sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 as=65.25 ad=65.25 
 xknb wkn cmi vss vss sky130_fd_pr__nfet_01v8_lvt w=32.7 l=4 as=4.742 ad=4.742 ps=32.99 pd=32.99 $ bottom sized so the copy matches its diode at 27 C
 
 * cmfb, bulk-driven difference pairs
-xtat ta ib wta vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit a pair
-xtab wta ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
-xtct tc ib wtc vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=8.352 ad=8.352 ps=57.89 pd=57.89 $ one unit a pair
-xtcb wtc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=2.784 ad=2.784 ps=19.49 pd=19.49 $ bias unit bottom, as in the ib diode
-xda cx vb ta outp sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
-xdb cmo vb ta vcm sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
-xdc cx vb tc outn sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
-xdd cmo vb tc vcm sky130_fd_pr__pfet_01v8 w=11.55 l=0.15 nf=21 as=1.675 ad=1.675 ps=17.64 pd=17.64 $ a sixth of the pair at a sixth of its current
-xcxt cx cx wcx vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ one diode unit
-xcxb wcx cx vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29 $ diode unit bottom, as in the pair's drain diodes
+xtat ta ib wta vdd sky130_fd_pr__pfet_01v8_lvt w=230.4 l=8 as=33.41 ad=33.41 ps=230.7 pd=230.7 $ four units a pair, so the sense pair runs at the main pair's density
+xtab wta ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.8 l=8 as=11.14 ad=11.14 ps=77.09 pd=77.09 $ bias unit bottoms, four of them
+xtct tc ib wtc vdd sky130_fd_pr__pfet_01v8_lvt w=230.4 l=8 as=33.41 ad=33.41 ps=230.7 pd=230.7 $ four units a pair, so the sense pair runs at the main pair's density
+xtcb wtc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.8 l=8 as=11.14 ad=11.14 ps=77.09 pd=77.09 $ bias unit bottoms, four of them
+xda cx vb ta outp sky130_fd_pr__pfet_01v8 w=46.2 l=0.15 nf=84 as=6.699 ad=6.699 ps=70.56 pd=70.56 $ two thirds of the pair at two thirds of its current, vt sigma 2.2 mV, 7.7 mV at the well
+xdb cmo vb ta vcm sky130_fd_pr__pfet_01v8 w=46.2 l=0.15 nf=84 as=6.699 ad=6.699 ps=70.56 pd=70.56 $ two thirds of the pair at two thirds of its current, vt sigma 2.2 mV, 7.7 mV at the well
+xdc cx vb tc outn sky130_fd_pr__pfet_01v8 w=46.2 l=0.15 nf=84 as=6.699 ad=6.699 ps=70.56 pd=70.56 $ two thirds of the pair at two thirds of its current, vt sigma 2.2 mV, 7.7 mV at the well
+xdd cmo vb tc vcm sky130_fd_pr__pfet_01v8 w=46.2 l=0.15 nf=84 as=6.699 ad=6.699 ps=70.56 pd=70.56 $ two thirds of the pair at two thirds of its current, vt sigma 2.2 mV, 7.7 mV at the well
+xcxt cx cx wcx vss sky130_fd_pr__nfet_01v8_lvt w=468 l=4 as=67.86 ad=67.86 ps=468.3 pd=468.3 $ four diode units for the two sense halves
+xcxb wcx cx vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=4 as=22.62 ad=22.62 ps=156.3 pd=156.3 $ four diode unit bottoms, as in the pair's drain diodes
 
-* half of the cmo current is sunk at a fixed level, so the cmfb loop gain is doubled
-xcot cmo cmo wco vss sky130_fd_pr__nfet_01v8_lvt w=58.5 l=4 as=8.482 ad=8.482 ps=58.79 pd=58.79 $ half a diode unit
-xcob wco cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79 $ half a diode unit bottom
-xcft cmo dr wcf vss sky130_fd_pr__nfet_01v8_lvt w=58.5 l=4 as=8.482 ad=8.482 ps=58.79 pd=58.79 $ half a unit from the replica diode
-xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=19.5 l=4 as=2.827 ad=2.827 ps=19.79 pd=19.79 $ half a diode unit bottom
+* three quarters of the cmo current are sunk at a fixed level, so the one-unit diode and
+* the sinks take the whole change of four units of sense current
+xcot cmo cmo wco vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ one diode unit, the sinks copy it one to one
+xcob wco cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=4 as=5.655 ad=5.655 ps=39.29 pd=39.29 $ diode unit bottom, as in the pair's drain diodes
+xcft cmo dr wcf vss sky130_fd_pr__nfet_01v8_lvt w=351 l=4 as=50.89 ad=50.89 ps=351.3 pd=351.3 $ three units from the replica diode
+xcfb wcf dr vss vss sky130_fd_pr__nfet_01v8_lvt w=117 l=4 as=16.96 ad=16.96 ps=117.3 pd=117.3 $ three diode unit bottoms
 .ends ota
 
 .subckt pseudo a b

@@ -15,7 +15,7 @@ xbias iref trim4 trim3 trim2 trim1 trim0 ib1 ib2 ib3 vdd vss bias
 xmid vcm vdd vss midrail
 
 * n-wells to the substrate, areas estimated from the schematic: the input wells as on the ota bench,
-* 250 um2 for the input-side well of each pseudo-resistor, 25 um2 for each cmfb sense well, and on
+* 250 um2 for the input-side well of each pseudo-resistor, 55 um2 for each cmfb sense well, and on
 * vcm the degeneration, replica and cmfb reference wells of three otas and the mid-rail's lower well
 dw1p vss bp1 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
 dw1n vss bn1 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
@@ -23,15 +23,15 @@ dw2p vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
 dw2n vss bn2 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
 dw3p vss bp3 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
 dw3n vss bn3 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dwv1p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=1025 pj=300
-dwv1n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=1025 pj=300
-dwvlp vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=775 pj=230
-dwvln vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=775 pj=230
-dwop vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=525 pj=160
-dwon vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=525 pj=160
+dwv1p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=1055 pj=360
+dwv1n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=1055 pj=360
+dwvlp vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=805 pj=290
+dwvln vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=805 pj=290
+dwop vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=555 pj=220
+dwon vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=555 pj=220
 dwip vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=750 pj=210
 dwin vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=750 pj=210
-dwcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=1900 pj=400
+dwcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=2070 pj=770
 
 * estimated wire loads
 cwv1p v1p vss 60f

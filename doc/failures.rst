@@ -233,3 +233,166 @@ The cause is the phase of the OTA's mirrors: the large self-cascode tops that
 give 44 dB of DC gain put 2.4 degrees of lag on gm at 150 Hz at ota1's current
 and more at ota3's. This row stays open. The next step is an OTA with smaller
 mirror tops and a wiring whose synthesis tolerates the delay.
+
+Output common mode over mismatch
+--------------------------------
+
+Row startup_cm_mismatch holds the output common mode within 20 mV of vcm over
+10 mismatch samples at tt. With sense pairs of 11.55/0.15 um on one 5 nA tail
+each, the startup bench (``signoff sim signoff/yamfilt.toml startup --corner tt
+--samples 10``, schematic) read -17.2 mV to +24.4 mV with a sigma of 13.9 mV,
+and samples 9 and 10 (+24.3 mV and +24.4 mV) were outside. The nominal figures
+were -2.0 mV at tt, -13 mV at ss_cold and +14.5 mV at ff_hot.
+
+The operating point of sample 10 at 21 ms shows every OTA off by about 20 mV,
+with the sense currents split unevenly although cmo sits at its nominal level
+(0.196 V for ota3 at the nominal tt point, where the four sense currents are
+1.44, 1.42, 1.44 and 1.42 nA).
+
+.. list-table:: Sample 10 at tt before the fix
+   :header-rows: 1
+
+   * - OTA
+     - output common mode less vcm
+     - cmo and cmi
+     - xda, xdb, xdc, xdd
+   * - ota1
+     - +28.2 mV
+     - 0.216 V
+     - 2.53, 2.90, 2.67, 2.59 nA
+   * - ota2
+     - -19.2 mV
+     - 0.218 V
+     - 2.95, 2.58, 2.78, 2.84 nA
+   * - ota3 (filter output)
+     - +24.4 mV
+     - 0.198 V
+     - 1.51, 1.36, 1.40, 1.55 nA
+
+The share of each device group was found by rerunning the sample's deck with
+that group's devices on a copy of the kit model whose mismatch term is
+multiplied by zero. The random draws of every other device are unchanged by
+this, which was checked on their delvto values. The groups were removed in all
+three OTAs at once.
+
+.. list-table:: Output common-mode error with one group's mismatch removed (mV)
+   :header-rows: 1
+
+   * - sample
+     - none removed
+     - sense pairs
+     - tails
+     - cx diode
+     - cmo split
+     - sinks
+     - rest of the OTA
+   * - 10
+     - +24.4
+     - +1.4
+     - +25.4
+     - +24.3
+     - +25.5
+     - +25.4
+     - +18.2
+   * - 9
+     - +24.3
+     - +4.9
+     - +23.3
+     - +24.2
+     - +21.8
+     - +25.3
+     - +20.0
+   * - 6
+     - -17.2
+     - -12.5
+     - -20.0
+     - -17.2
+     - -14.3
+     - -15.9
+     - -7.9
+
+The sense pairs are the cause. Their threshold sigma is 4.5 mV for one device
+(5.86 mV um over the root of 1.73 um2), and a bulk-driven pair refers it to its
+well through gmbs/gm, which is 0.29 at the operating point, so the output
+common mode of one OTA has a sigma near 15 mV. In sample 10 the threshold
+shifts of ota3's xda, xdb, xdc and xdd are +2.7, -3.6, -0.6 and -8.9 mV. The
+two pair differences average 7.3 mV, which is 25 mV at the wells, and removing
+ota3's sense mismatch alone brings the sample to +4.0 mV. The second
+contributor is the rest of the OTA, mostly the output mirrors, whose current
+error the CMFB loop must cancel. With the sense mismatch removed the 10 samples
+still span -12.5 mV to +15.8 mV, so the loop gain matters too. The tails, the
+cx diode, the cmo split and the sinks move a sample by 3 mV at most.
+
+Longer sense devices at the same W/L do not work. pfet_01v8 at 0.3 um has a
+much higher threshold than at 0.15 um, and in a scratch copy of the deck the
+tail node rose from 0.331 V to 0.545 V at tt, which leaves the tail out of
+saturation. The area was therefore added in width, with the tail current
+raised to keep the pair at the input pair's current density. Two attempts were
+made on the schematic.
+
+1. Sense pairs of 46.2/0.15 um (84 fingers) on four bias units each, a cx diode
+   of four units, and at cmo a half-unit diode beside 3.5 fixed units, so that
+   the whole change of the sense current reaches the diode and the sinks. The
+   loop gain rose fourfold. At tt the 10 samples spanned -10.3 mV to +12.3 mV
+   (sigma 7.5 mV), and the nominal error was -6.1 mV at ss_cold and +4.5 mV at
+   ff_hot. The cmfb bench at tt gave 90.5, 59.7 and 117.8 degrees against
+   116.9, 80.0 and 119.7 before, and at ss_cold it found no Newton operating
+   point. Copies of the same circuit with the junction areas rounded otherwise
+   converged there, so the point is on the edge of what Newton iteration
+   reaches. This attempt was dropped for the lost phase margin.
+2. The same pairs, tails and cx diode, with a one-unit diode at cmo beside
+   three fixed units. The sinks copy the diode one to one, so the loop gain is
+   twice that of the first cut and the pole at cmo moves up by the same factor.
+   This is the design now.
+
+.. list-table:: Second attempt, schematic
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - startup, 10 samples at tt
+     - -12.4 mV to +12.6 mV, sigma 7.9 mV
+     -
+     -
+   * - startup, nominal
+     - -2.3 mV
+     - -9.1 mV
+     - +8.0 mV
+   * - cmfb, ota1 to ota3
+     - 113.9, 76.8, 119.6 degrees
+     - 114.1, 76.6, 120.1 degrees
+     - 116.7, 78.1, 120.4 degrees
+   * - power
+     - 0.301 uW
+     -
+     -
+
+The ota bench rows hold at ss_cold and ff_hot. Its saturation margin at
+ss_cold is 0.49 mV, as before, and is set by devices outside the CMFB. In the
+worst sample (9, +12.6 mV) the sense pairs still give +11.9 mV and the rest of
+the OTA +1.5 mV. The CMFB takes 30 nA more per OTA at unit bias, 50 nW in all
+at tt. The larger sense wells add about 21 fF to each output (cout at tt from
+0.99 pF to 1.01 pF on the ota bench), and the well estimates in yamfilt.sp and
+the junction load of the midrail bench follow the drawn wells. The ac bench at
+tt then reads +1.24 dB for passband_high (+1.22 dB before) and +1.97 dB at
+sample 7 for passband_high_mismatch (+2.08 dB before), with sample 10 moving
+from 0.495 dB to 0.505 dB.
+
+The drawn OTA follows the new sizes. The wider CMFB rows were split, the cx
+diode and the fixed cmo units into a row of their own and the sense tails into
+another, so the cell stays 316 um wide and grows from 415 um to 461 um tall
+(0.145 mm2). DRC and LVS of signoff/ota.toml pass on it. The sense wells grow
+from 12 um2 to 40 um2 and each reference well on vcm from 43 um2 to 99 um2, and
+the midrail bench now carries 3 x 714 junction fingers on vcm in place of
+3 x 588. At ss, 70 C it reads 6.9 mV (5.7 mV before), against 10 mV.
+
+With the new CMFB the trim bench (``signoff sim signoff/yamfilt.toml trim
+--corner tt --samples 20``) found no Newton operating point for sample 15 at
+0.55 V, 0 C, mid code, which the first cut found. At that point every one of
+the 20 samples of both circuits needs gmin stepping, and the same netlist with
+the drain area of xcxt changed by 0.1 % to 0.8 % converges in each of eight
+tries, so the point is at the edge of what Newton iteration reaches and not a
+second state of the circuit. This is open. The other 19 samples give trimmed
+cutoffs from 135.9 Hz (sample 5) to 162.4 Hz (sample 6).

@@ -44,7 +44,7 @@ The filter works at all three corners from Newton operating points, and the whol
 
 The plot shows the schematic ac bench at tt and its trim code from the same run against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py` (which generates doc/response_tt.png).
 
-The OTA is drawn by layout/ota.py (klayout.db), 316 um by 415 um (0.131 mm2, reported, not bound). signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass in the same run, and plants a layout fault. The filter benches do not use its extracted netlist yet, and the ota bench on that netlist finds no operating point in time; both are on signoff/pending.
+The OTA is drawn by layout/ota.py (klayout.db), 316 um by 461 um (0.145 mm2, reported, not bound). signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass in the same run, and plants a layout fault. The filter benches do not use its extracted netlist yet, and the ota bench on that netlist finds no operating point in time; both are on signoff/pending.
 
 ![drawn ota](doc/ota_layout.png)
 

@@ -99,7 +99,7 @@ The crossings below were run before the output widths moved from the ratios 1.00
 
 ## Mid-rail
 
-The midrail cell is a stack of two equal diode-connected pfet_01v8_lvt devices from vdd to vss with vcm at the tap, each in its own n-well with its bulk on its source, so neither sees body effect and vcm sits at vdd/2 without trimming. Each OTA puts the wells of its gate-bias replica, its degeneration pair and its CMFB reference pair on vcm. Their p+ junctions inject current into vcm when forward-biased, most at 70 C, and the stack is sized so that this moves vcm by less than 6 mV at ss, 70 C, the weakest case.
+The midrail cell is a stack of two equal diode-connected pfet_01v8_lvt devices from vdd to vss with vcm at the tap, each in its own n-well with its bulk on its source, so neither sees body effect and vcm sits at vdd/2 without trimming. Each OTA puts the wells of its gate-bias replica, its degeneration pair and its CMFB reference pair on vcm. Their p+ junctions inject current into vcm when forward-biased, most at 70 C. At ss, 70 C, the weakest case, this moves vcm by 6.9 mV on the midrail bench, against the 10 mV that the mid-rail rows allow.
 
 | port | direction | description |
 | --- | --- | --- |
@@ -111,7 +111,7 @@ The midrail cell is a stack of two equal diode-connected pfet_01v8_lvt devices f
 | xupper | pfet_01v8_lvt | 20/20 | holds the OTAs' well junctions at ss, 70 C |
 | xlower | pfet_01v8_lvt | 20/20 | equal to xupper, 400 um2 for matching |
 
-benches/midrail.sp loads vcm with a sky130_fd_pr__model__parasitic__diode_ps2nw of an estimated 2000 um2 and 600 um for the wells, and with the p+ junctions of 3 x 588 fingers of 0.55/0.15 um pfet_01v8, channels off, 50 mV forward and then 50 mV reverse. vcm_error_mv is the larger of the two offsets of vcm from vdd/2. settle_error_mv is the same offset, with the junctions forward, 21 ms into a transient from 0 V with uic and a 1 ms supply ramp.
+benches/midrail.sp loads vcm with a sky130_fd_pr__model__parasitic__diode_ps2nw of an estimated 2200 um2 and 1000 um for the wells, and with the p+ junctions of 3 x 714 fingers of 0.55/0.15 um pfet_01v8, channels off, 50 mV forward and then 50 mV reverse. vcm_error_mv is the larger of the two offsets of vcm from vdd/2. settle_error_mv is the same offset, with the junctions forward, 21 ms into a transient from 0 V with uic and a 1 ms supply ramp.
 
 `signoff sim signoff/yamfilt.toml midrail --corner tt,ss_cold,ff_hot --samples 0`:
 
