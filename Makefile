@@ -26,9 +26,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn ota, written to build/gds/ota.gds
+# the drawn ota (build/gds/ota.gds), Magic's netlist of it and that netlist with its fingers merged,
+# which the ota and filter benches simulate. The extraction runs with the reduced key emptied, since
+# signoff refuses to extract while the configured netlist does not exist yet.
 layout:
 	$(PYTHON) layout/ota.py
+	signoff extract -D reduced= signoff/ota.toml ota
+	$(PYTHON) layout/reduce.py build/extracted/ota.spice build/reduced/ota.spice
 
 signoff: layout
 	@for config in $(CONFIGS); do \

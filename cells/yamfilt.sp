@@ -14,26 +14,11 @@ xladder v1p v1n vlp vln outp outn ladder
 xbias iref trim4 trim3 trim2 trim1 trim0 ib1 ib2 ib3 vdd vss bias
 xmid vcm vdd vss midrail
 
-* n-wells to the substrate, areas estimated from the schematic: the input wells as on the ota bench,
-* 250 um2 for the input-side well of each pseudo-resistor, 25 um2 for each cmfb sense well, and on
-* vcm the degeneration, replica and cmfb reference wells of three otas and the mid-rail's lower well
-dw1p vss bp1 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dw1n vss bn1 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dw2p vss bp2 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dw2n vss bn2 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dw3p vss bp3 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dw3n vss bn3 sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dwv1p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=1025 pj=300
-dwv1n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=1025 pj=300
-dwvlp vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=775 pj=230
-dwvln vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=775 pj=230
-dwop vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=525 pj=160
-dwon vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=525 pj=160
-dwip vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=750 pj=210
-dwin vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=750 pj=210
-dwcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=1900 pj=400
+* the mid-rail's lower well on vcm, estimated from its 20/20 um device. The otas' wells (bulk nodes,
+* pseudo-resistor input sides, cmfb sense and vcm wells) are in their extracted netlist as capacitance.
+dwcm vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=500 pj=90
 
-* estimated wire loads
+* estimated wire loads between the blocks
 cwv1p v1p vss 60f
 cwv1n v1n vss 60f
 cwvlp vlp vss 60f
@@ -42,10 +27,4 @@ cwop outp vss 80f
 cwon outn vss 80f
 cwip inp vss 40f
 cwin inn vss 40f
-cwb1p bp1 vss 10f
-cwb1n bn1 vss 10f
-cwb2p bp2 vss 10f
-cwb2n bn2 vss 10f
-cwb3p bp3 vss 10f
-cwb3n bn3 vss 10f
 .ends yamfilt_core
