@@ -149,7 +149,9 @@ scale 1 unless another bench is named.
      - ps2nw diodes on every well node in yamfilt.sp, areas estimated from the
        schematic.
      - midrail and startup rows
-     - Estimated areas, not drawn ones.
+     - The OTA's wells are now capacitance in its extracted netlist, without
+       their reverse current. The mid-rail's lower well keeps an estimated
+       diode.
    * - R20
      - A negative figure under a lone max.
      - minor

@@ -233,3 +233,61 @@ The cause is the phase of the OTA's mirrors: the large self-cascode tops that
 give 44 dB of DC gain put 2.4 degrees of lag on gm at 150 Hz at ota1's current
 and more at ota3's. This row stays open. The next step is an OTA with smaller
 mirror tops and a wiring whose synthesis tolerates the delay.
+
+With the extracted OTA in the filter benches the peak grows. The ac bench at
+the trimmed code gives +1.38 dB at tt, +1.67 dB at ss_cold and -0.33 dB at
+ff_hot, against +1.22 dB, +1.51 dB and -0.95 dB on the schematic. On the ota
+bench the extracted OTA lags by 2.52 degrees at 150 Hz at tt, 2.61 degrees at
+ss_cold and 3.63 degrees at ff_hot, against 2.43, 2.51 and 2.52 degrees on the
+schematic, so its wiring adds excess phase. Its gm1 is 4 % lower at tt, and
+with the wiring capacitance the trim code rises by four at every corner (20 at
+tt, 22 at ss_cold, 18 at ff_hot).
+
+Pseudo-resistor fingers without diffusion
+-----------------------------------------
+
+With 20 mV across one pseudo-resistor device at tt (drain 20 mV below its
+source, gate and well), the schematic's instance of 88 fingers (w=36.96 nf=88
+with its areas and perimeters) carries 0.32 pA, while 88 instances of
+0.42/0.3 um written without as, ad, ps and pd carry 0.70 pA. The channel
+current is 0.317 pA in both forms. The difference is the drain junction, because
+BSIM4 gives a junction with neither area nor perimeter a saturation current of
+1e-14 A whatever the device's size. Each bare finger therefore adds 4.3 fA, and
+at ss_cold the bare form leaks 0.41 pA against 0.0074 pA. The form written as
+w=0.42 m=88 had no diffusion either. Magic gives every finger its share of the
+shared diffusion (0.0588 um2 and 0.7 um a side), and 88 such fingers carry
+0.323 pA at tt, as the schematic's instance does. These figures are from a
+deck of one device on the kit header that sign-off writes, at each corner.
+
+The schematic's form stays. With the diffusion given, the m form (w=0.42 m=88)
+lost its Newton operating point on the ota bench at tt and ss_cold (schematic).
+One difference remains at the extreme corners. The kit scales its corner
+threshold shift by a factor of the instance's w, which is the total width in
+the nf form and one finger's width in Magic's netlist. The 88-finger instance
+sits 12 mV lower in threshold at ss_cold and leaks 0.0074 pA against 0.0051 pA
+for 88 separate fingers, and at ff_hot it leaks 29.8 pA against 39.4 pA. The
+merged extracted netlist below uses the nf form, so it follows the schematic
+in this.
+
+Operating point of the extracted OTA
+------------------------------------
+
+Magic's netlist of the OTA keeps every finger as a device (7062 devices, 5632 of
+them pseudo-resistor fingers). On it each operating point of the ota bench took
+about 1.5 minutes of gmin stepping, and the bench found none within its
+5-minute limit at any corner. The project now merges parallel fingers (same
+model, nets, width and length) into one instance with their summed width,
+finger count, areas and perimeters and keeps every extracted capacitor
+(layout/reduce.py, run by make layout). The 7029 MOS fingers become 129
+instances, and the netlist matches the schematic in netgen. The whole ota bench
+then takes 18 s to 20 s a corner with Newton operating points (dynamic gmin
+stepping at tt and ss_cold, as on the schematic). The extracted figures of the
+ota bench of signoff/ota.toml are:
+
+========  ============  ==============
+Corner    gm1 (nS)      schematic (nS)
+========  ============  ==============
+tt        27.13         28.27
+ss_cold   28.25         29.25
+ff_hot    27.89         27.91
+========  ============  ==============
