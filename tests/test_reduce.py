@@ -1,0 +1,56 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("reduce", ROOT / "layout" / "reduce.py")
+reduce = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce)
+
+NETLIST = """* ota, extracted by Magic
+.subckt ota a b g w vss
+X0 a g b w sky130_fd_pr__pfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.3
+X1 b g a w sky130_fd_pr__pfet_01v8 ad=0.07 pd=0.8 as=0.0588 ps=0.7 w=0.42 l=0.3
+X2 a g b w sky130_fd_pr__pfet_01v8 ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.15
+X3 a g b w sky130_fd_pr__pfet_01v8_lvt ad=0.0588 pd=0.7 as=0.0588 ps=0.7 w=0.42 l=0.3
+X4 a b sky130_fd_pr__cap_mim_m3_1 l=35 w=35
+Cw0 a vss 1.5e-15
+.ends ota
+"""
+
+
+def sizes(line):
+    return dict(field.split("=") for field in line.split()[6:])
+
+
+@pytest.fixture
+def reduced():
+    lines, count = reduce.reduce(NETLIST.splitlines())
+    return lines, count
+
+
+def test_parallel_fingers_merge_with_flipped_diffusion(reduced):
+    lines, count = reduced
+    assert count == 3
+    merged = next(line for line in lines if line.startswith("Xm") and "l=0.3 nf=2" in line)
+    assert merged.split()[1:6] == ["a", "g", "b", "w", "sky130_fd_pr__pfet_01v8"]
+    size = sizes(merged)
+    assert float(size["w"]) == pytest.approx(0.84)
+    assert float(size["ad"]) == pytest.approx(0.1176)
+    assert float(size["as"]) == pytest.approx(0.1288)
+    assert float(size["ps"]) == pytest.approx(1.5)
+
+
+def test_other_length_or_model_stays_apart(reduced):
+    lines, _ = reduced
+    singles = [line for line in lines if line.startswith("Xm") and "nf=1 " in line]
+    assert len(singles) == 2
+
+
+def test_capacitors_and_mim_are_kept_inside_the_subcircuit(reduced):
+    lines, _ = reduced
+    assert "Cw0 a vss 1.5e-15" in lines
+    assert "X4 a b sky130_fd_pr__cap_mim_m3_1 l=35 w=35" in lines
+    assert lines[-1] == ".ends ota"
+    assert not any(line.startswith(("X0", "X1", "X2", "X3")) for line in lines)
