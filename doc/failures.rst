@@ -291,3 +291,15 @@ tt        27.13         28.27
 ss_cold   28.25         29.25
 ff_hot    27.89         27.91
 ========  ============  ==============
+
+Copy tops at 4 UT on the extracted OTA at ss_cold
+-------------------------------------------------
+
+On the extracted OTA the ota bench of signoff/yamfilt.toml misses
+saturation_margin at ss_cold with ib scale 1.25 by 0.018 mV (-0.018 mV). The
+worst devices are the copy tops xq1t and xq2t, whose drains sit on the pMOS
+diodes p1 and p2 (p1 at 110 mV, wq1 at 15 mV). The schematic met the row there
+by only 0.49 mV, at the same devices. The shift between the two netlists has
+not been traced to one cause. This row is open. The fix is more drain headroom
+for the copy tops at ss_cold, from a pMOS diode at a lower W/L or a copy top at
+a lower vds.
