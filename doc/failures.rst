@@ -300,6 +300,6 @@ saturation_margin at ss_cold with ib scale 1.25 by 0.018 mV (-0.018 mV). The
 worst devices are the copy tops xq1t and xq2t, whose drains sit on the pMOS
 diodes p1 and p2 (p1 at 110 mV, wq1 at 15 mV). The schematic met the row there
 by only 0.49 mV, at the same devices. The shift between the two netlists has
-not been traced to one cause. This row is open. The fix is more drain headroom
-for the copy tops at ss_cold, from a pMOS diode at a lower W/L or a copy top at
-a lower vds.
+not been traced to one cause. This row is open. A fix needs more drain headroom
+for the copy tops at ss_cold while the pMOS diodes keep their own 4 UT at
+ff_hot.
