@@ -303,3 +303,15 @@ by only 0.49 mV, at the same devices. The shift between the two netlists has
 not been traced to one cause. This row is open. A fix needs more drain headroom
 for the copy tops at ss_cold while the pMOS diodes keep their own 4 UT at
 ff_hot.
+
+CMFB bench without an operating point at ss_cold on the extracted OTA
+---------------------------------------------------------------------
+
+With the extracted OTA the cmfb bench at ss_cold (trimmed code 22) finds no
+operating point: dynamic gmin stepping, true gmin stepping and source stepping
+all fail, so the three CMFB phase margins are not measured there. The ac,
+noise, power and startup benches converge at the same corner and code, and the
+cmfb bench converges at tt (116.5, 79.9 and 119.2 degrees). On the ota bench the
+extracted OTA's first Newton iteration reports a singular matrix at the sink
+node wsn at tt and ss_cold before dynamic gmin stepping completes, which the
+schematic does not. The cause is not found yet. This row is open.
