@@ -2,11 +2,6 @@
 import sys
 from pathlib import Path
 
-# MOS fingers in parallel (same model, gate, bulk, channel nets, width and length) become one
-# instance with their summed width, areas and perimeters and nf set to their count. The diffusion of
-# each finger is kept in ad, as, pd and ps, because BSIM4 gives a junction with no area and no
-# perimeter a fixed 1e-14 A saturation current.
-
 
 def values(fields):
     return {key: float(value) for key, value in (field.split("=") for field in fields)}
@@ -16,11 +11,14 @@ def number(value):
     return f"{value:.6g}"
 
 
+# parallel fingers (same model, gate, bulk, channel nets, width and length) become one instance.
+# Their diffusion must be summed, never dropped, because BSIM4 gives a junction with no area and no
+# perimeter a fixed 1e-14 A saturation current, far above a pseudo-resistor finger's leakage.
 def reduce(lines):
-    kept, groups = [], {}
+    kept, groups, fingers = [], {}, 0
     for line in lines:
         fields = line.split()
-        if not fields or not line[0] in "Xx" or "fet" not in fields[5]:
+        if not fields or line[0] not in "Xx" or "fet" not in fields[5]:
             kept.append(line)
             continue
         drain, gate, source, bulk, model = fields[1:6]
@@ -29,6 +27,7 @@ def reduce(lines):
         key = (model, gate, bulk, channel, size["w"], size["l"])
         group = groups.setdefault(key, {"count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
         flipped = (drain, source) != channel
+        fingers += 1
         group["count"] += 1
         group["ad"] += size["as" if flipped else "ad"]
         group["as"] += size["ad" if flipped else "as"]
@@ -43,16 +42,16 @@ def reduce(lines):
                        f"l={number(length)} nf={count} {sizes}")
 
     end = next(k for k, line in enumerate(kept) if line.lower().startswith(".ends"))
-    return kept[:end] + devices + kept[end:], len(groups)
+    return kept[:end] + devices + kept[end:], len(groups), fingers
 
 
 def main():
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     lines = source.read_text().splitlines()
-    reduced, count = reduce(lines)
+    reduced, count, fingers = reduce(lines)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(reduced) + "\n")
-    print(f"{target}: {count} MOS instances from {sum(1 for line in lines if 'fet' in line and line[:1] in 'Xx')} fingers")
+    print(f"{target}: {count} MOS instances from {fingers} fingers")
 
 
 if __name__ == "__main__":

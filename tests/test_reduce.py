@@ -26,7 +26,8 @@ def sizes(line):
 
 @pytest.fixture
 def reduced():
-    lines, count = reduce.reduce(NETLIST.splitlines())
+    lines, count, fingers = reduce.reduce(NETLIST.splitlines())
+    assert fingers == 4
     return lines, count
 
 
