@@ -3,8 +3,19 @@ import sys
 from pathlib import Path
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def parse(value):
+    value = value.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if value.endswith(suffix):
+            return float(value[:-len(suffix)]) * SCALE[suffix]
+    return float(value)
+
+
 def values(fields):
-    return {key: float(value) for key, value in (field.split("=") for field in fields)}
+    return {key: parse(value) for key, value in (field.split("=") for field in fields)}
 
 
 def number(value):

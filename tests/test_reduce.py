@@ -55,3 +55,12 @@ def test_capacitors_and_mim_are_kept_inside_the_subcircuit(reduced):
     assert "X4 a b sky130_fd_pr__cap_mim_m3_1 l=35 w=35" in lines
     assert lines[-1] == ".ends ota"
     assert not any(line.startswith(("X0", "X1", "X2", "X3")) for line in lines)
+
+
+def test_engineering_suffixes_are_read():
+    assert reduce.parse("1.04072k") == pytest.approx(1040.72)
+    assert reduce.parse("2.5u") == pytest.approx(2.5e-6)
+    assert reduce.parse("3meg") == pytest.approx(3e6)
+    assert reduce.parse("0.42") == pytest.approx(0.42)
+    with pytest.raises(ValueError):
+        reduce.parse("wide")
