@@ -586,9 +586,11 @@ saturation_margin at ss_cold with ib scale 1.25 by 0.018 mV (-0.018 mV). The
 worst devices are the copy tops xq1t and xq2t, whose drains sit on the pMOS
 diodes p1 and p2 (p1 at 110 mV, wq1 at 15 mV). The schematic met the row there
 by only 0.49 mV, at the same devices. The shift between the two netlists has
-not been traced to one cause. This row is open. A fix needs more drain headroom
-for the copy tops at ss_cold while the pMOS diodes keep their own 4 UT at
-ff_hot.
+not been traced to one cause. The copy tops are now a third of their bottoms
+(118.8/4 over 356.4/4, the same composite W/L within 0.4 % of gm1), which lowers
+the node between them and leaves the top more drain voltage. The row reads
+3.85 mV on the schematic and 3.76 mV on the extracted OTA at ss_cold, ib scale
+1.25 (``signoff sim signoff/yamfilt.toml ota --corner ss_cold``).
 
 CMFB bench without an operating point at ss_cold on the extracted OTA
 ---------------------------------------------------------------------
@@ -600,4 +602,29 @@ noise, power and startup benches converge at the same corner and code, and the
 cmfb bench converges at tt (116.5, 79.9 and 119.2 degrees). On the ota bench the
 extracted OTA's first Newton iteration reports a singular matrix at the sink
 node wsn at tt and ss_cold before dynamic gmin stepping completes, which the
-schematic does not. The cause is not found yet. This row is open.
+schematic does not. The same happened on the ota bench at tt with ib scale
+0.35, where source stepping stopped at 96 % of the supply. With ngspice's
+gminfactor at 3 in place of 10, so that dynamic gmin stepping takes smaller
+steps, both find their operating points (cmfb at ss_cold 113.6, 76.0 and 118.9
+degrees), and the configurations now set it.
+
+Bulk and chain capacitance of the eight-pair pseudo-resistors
+-------------------------------------------------------------
+
+With eight pairs of 176 fingers, the drawn pseudo-resistors carry about 480 fF
+on each unit's input node (145 fF of it to vss) and put 1.8 pF on each bulk
+node, against the 0.12 pF that the ladder was synthesised for. On the extracted
+OTA the divider's gain at 10 Hz falls from 0.494 to 0.442 at tt and gm1 from
+28.0 nS to 25.3 nS, and at ff_hot, where the pseudo-resistors conduct, it stays
+0.497, so gm1 spreads more with temperature. Between DC and 10 Hz the chain
+turns from resistive to capacitive, and divider_dc_gain reads up to 1.12 at tt
+with ib scale 0.35 (``signoff sim signoff/yamfilt.toml ota --corner tt``,
+extracted). The trimmed codes rise to 26 at tt, 28 at ss_cold and 25 at
+ff_hot, which leaves three to six codes of range above them.
+
+The ladder resynthesised for these loads (g1 26.8 nS, cp 1.78 pF, cout 1.23 pF,
+gout 0.21, 0.216 and 0.114 nS) put the codes back at 17, 19 and 16, but it
+raised the passband peak to +2.20 dB at tt, +2.49 dB at ss_cold and +0.65 dB at
+ff_hot, against +1.48 dB, +1.77 dB and +0.36 dB with the present ladder (ac
+bench, extracted). The present ladder was kept. Less capacitance under the chain and a synthesis
+that carries each input node's capacitance are the next steps.
