@@ -16,7 +16,7 @@ columns = measure.read_wrdata(run / "ac.dat", scale="frequency", names=("vd",))
 frequency, response = columns["frequency"], columns["vd"]
 
 figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-axes.semilogx(frequency, 20 * np.log10(np.abs(response)), label="schematic, ac bench at tt, trimmed code")
+axes.semilogx(frequency, 20 * np.log10(np.abs(response)), label="extracted OTA, ac bench at tt, trimmed code")
 axes.semilogx(frequency, 20 * np.log10(np.abs(ladder.target_response(frequency))), "--", label="elliptic target")
 axes.set_xlim(1, 2000)
 axes.set_ylim(-60, 5)

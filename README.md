@@ -20,31 +20,31 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-Every figure below is from the schematic, with every block as transistors and estimated well junctions and wire loads, made by `signoff run signoff/yamfilt.toml` in the clean-clone run of `.ci/run` on commit c56ff99. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+Every figure below comes from `signoff run signoff/yamfilt.toml` on commit e78e4b9. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept) with the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 26 at tt, 28 at ss_cold, 25 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
-| figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) |
-| --- | --- | --- | --- | --- |
-| lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.16 dB | -0.15 dB | -1.20 dB |
-| highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.22 dB (missed) | 1.51 dB (missed) | -0.95 dB |
-| 10 Hz gain less 450 Hz gain | at least 30 dB | 35.9 dB | 36.5 dB | 35.1 dB |
-| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 179 uV | 163 uV | 176 uV |
-| THD at 500 mVpp out, 10 Hz | at most 1 % | 0.17 % | 0.21 % | 0.78 % (1.49 % at 0.55 V, missed) |
-| CMFB phase margin, ota1 to ota3 | at least 45 degrees | 117, 80, 120 | 117, 80, 120 | 123, 83, 122 |
-| output common mode at 21 ms | within 20 mV | -2.0 mV | -13.1 mV | 14.5 mV |
-| mid-rail less vdd/2 | within 10 mV (own row) | 0.0 mV | 0.1 mV | 0.0 mV |
-| power | at most 0.45 uW | 0.252 uW | | |
-| two-tone 10 Hz gain | -1.5 dB to 0.5 dB | -0.13 dB | -0.13 dB | -1.08 dB |
-| two-tone 450 Hz rejection | at least 30 dB | 35.7 dB | 36.3 dB | 35.2 dB |
-| trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 136.4 to 157.8 Hz (missed) | 136.0 to 158.3 Hz (missed) | 137.5 to 157.1 Hz (missed) |
-| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.5 dB | | |
+| figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
+| --- | --- | --- | --- | --- | --- |
+| lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.15 dB | -0.15 dB | -1.07 dB | extracted |
+| highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.48 dB (missed) | 1.77 dB (missed) | 0.36 dB | extracted |
+| 10 Hz gain less 450 Hz gain | at least 30 dB | 36.2 dB | 36.9 dB | 35.0 dB | extracted |
+| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 192 uV | 175 uV | 188 uV | extracted |
+| THD at 500 mVpp out, 10 Hz | at most 1 % | 0.13 % | 0.18 % | 0.26 % (0.82 % at 0.55 V) | extracted |
+| CMFB phase margin, ota1 to ota3 | at least 45 degrees | 114, 77, 119 | 114, 76, 119 | 117, 79, 120 | extracted |
+| output common mode at 21 ms | within 20 mV | -1.9 mV | -10.4 mV | 8.0 mV | extracted |
+| mid-rail less vdd/2 | within 10 mV (own row) | 0.0 mV | 0.1 mV | 0.0 mV | extracted |
+| power | at most 0.45 uW | 0.301 uW | | | extracted |
+| two-tone 10 Hz gain | -1.5 dB to 0.5 dB | -0.15 dB | -0.16 dB | -1.05 dB | extracted |
+| two-tone 450 Hz rejection | at least 30 dB | 36.1 dB | 36.6 dB | 35.0 dB | extracted |
+| trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 136.2 to 159.6 Hz (missed) | 137.0 to 158.7 Hz (missed) | 137.9 to 164.8 Hz (missed) | extracted |
+| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.0 dB | | | extracted |
 
-The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Three rows are missed. The passband peaks near 120 Hz by 1.2 dB to 1.5 dB, because the OTAs' mirrors put 2.4 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop holds the pair's drain-source voltage and not its source-to-well bias. THD at ff_hot and 0.55 V is 1.49 %. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.38 dB to -0.17 dB and the highest 0.26 dB to 2.08 dB, and the output common mode -17 mV to +24 mV. Over 20 seeds the trimmed cutoff spans 135.9 Hz to 162.6 Hz. The failure notes in doc/failures.rst give the attempts and causes, and signoff/pending lists every open row.
+The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners. The passband peaks near 120 Hz by 1.5 dB to 1.8 dB, because the OTAs' mirrors put about 2.4 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.23 dB to -0.15 dB, the highest 0.62 dB to 2.04 dB, and the output common mode -23.7 mV to +15.6 mV (the schematic holds -12.4 mV to +12.6 mV). The trimmed cutoff over 20 seeds is not measured, because seed 12 finds no operating point in its trimmed run. On the extracted OTA the project's divider_dc_gain row reads 1.12 at tt with ib scale 0.35, against 1.05, from the capacitance of the eight-pair pseudo-resistors. The failure notes in doc/failures.rst give the attempts and causes, and signoff/pending lists every open row.
 
 ![differential response at tt](doc/response_tt.png)
 
-The plot shows the schematic ac bench at tt and its trim code from the same run against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py` (which generates doc/response_tt.png).
+The plot shows the ac bench at tt on the extracted OTA and its trim code from the same run against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py` (which generates doc/response_tt.png).
 
-The OTA is drawn by layout/ota.py (klayout.db), 384 um by 651 um (0.250 mm2, reported, not bound). signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass in the same run, and plants a layout fault. The ota bench and the filter benches simulate Magic's netlist of the drawing with its parallel fingers merged by layout/reduce.py (129 instances from 7029 fingers, every extracted capacitor kept), in which the OTA's wells appear as capacitance. The bias cell and the mid-rail are simulated as schematics.
+The OTA is drawn by layout/ota.py (klayout.db), 384 um by 651 um (0.250 mm2, reported, not bound). signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner. `make layout` draws the OTA, extracts it with `signoff extract` and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), the netlist that both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
 
 ![drawn ota](doc/ota_layout.png)
 
