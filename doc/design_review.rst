@@ -61,7 +61,9 @@ scale 1 unless another bench is named.
        thd_hot_low_supply.
      - thd_hot_low_supply, ota bench
      - At ff_hot and 0.55 V with the outputs at 150 mV and 400 mV, gm1 keeps
-       99.8 % of its value at vcm.
+       99.8 % of its value at vcm. The pMOS output sources at L = 8 um and
+       eight-pair pseudo-resistors bring THD there to 0.82 % on the extracted
+       OTA (signoff run on e78e4b9).
    * - R6
      - A stacked nfet mid-rail sits low from body effect.
      - serious
@@ -187,7 +189,7 @@ scale 1 unless another bench is named.
      - serious
      - 125 mV to each rail, THD run at ff_hot and 0.55 V.
      - thd_hot_low_supply
-     - See signoff/pending.
+     - Met, 0.82 % on the extracted OTA (signoff run on e78e4b9).
 
 Input width at the extreme corners
 ----------------------------------
