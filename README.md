@@ -20,7 +20,7 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yamfilt.toml` on commit e78e4b9. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept) with the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 26 at tt, 28 at ss_cold, 25 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+Every figure below comes from `signoff run signoff/yamfilt.toml` in the clean-clone run of `.ci/run` on commit 52b393f, which gave the same figures as the run on e78e4b9 that the pending list was written from. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept) with the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 26 at tt, 28 at ss_cold, 25 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
 | figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make ladder` | regenerates cells/ladder.sp from the ota bench's figures |
 | `make review` | runs the ota bench at ss_cold and ff_hot |
 
-`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit c56ff99 with an empty HOME took 12 minutes (55 CPU-minutes) on an 8-core machine, passed 109 pytest cases and ended SIGNOFF OPEN for both configurations, with both planted faults caught.
+`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit 52b393f with an empty HOME took 27 minutes (168 CPU-minutes) on an 8-core machine, passed 113 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with both planted faults caught. The filter benches on the extracted OTA are most of that time.
 
 ## Packages
 
