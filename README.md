@@ -27,7 +27,7 @@ Every figure below comes from `signoff run signoff/yamfilt.toml` in the clean-cl
 | lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.15 dB | -0.15 dB | -1.07 dB | extracted |
 | highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.48 dB (missed) | 1.77 dB (missed) | 0.36 dB | extracted |
 | 10 Hz gain less 450 Hz gain | at least 30 dB | 36.2 dB | 36.9 dB | 35.0 dB | extracted |
-| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 192 uV | 175 uV | 188 uV | extracted |
+| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 192 uV (stretch missed) | 175 uV | 188 uV | extracted |
 | THD at 500 mVpp out, 10 Hz | at most 1 % | 0.13 % | 0.18 % | 0.26 % (0.82 % at 0.55 V) | extracted |
 | CMFB phase margin, ota1 to ota3 | at least 45 degrees | 114, 77, 119 | 114, 76, 119 | 117, 79, 120 | extracted |
 | output common mode at 21 ms | within 20 mV | -1.9 mV | -10.4 mV | 8.0 mV | extracted |
@@ -79,7 +79,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 | command | what it does |
 | --- | --- |
-| `make sim` | simulates the filter at the typical corner, five benches side by side, and prints its main figures (about 2 minutes on 8 cores); it exits non-zero while a row at tt is missed |
+| `make sim` | simulates the filter at the typical corner, five benches side by side, and prints its main figures (8.4 minutes on 8 cores on the extracted OTA, measured on commit 6f13914); it exits non-zero while a row at tt is missed |
 | `make layout` | draws the OTA into build/gds/ota.gds, extracts it and writes the merged netlist build/reduced/ota.spice |
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ladder` | regenerates cells/ladder.sp from the ota bench's figures |
