@@ -103,7 +103,7 @@ let least = min(least, v(ib3))
 let headroom_ut = 1000*least/$ut_mv
 echo "headroom_ut = $&headroom_ut"
 
-* dac law at the corner on six codes (ib1 is 1.06 idac), drift against 0.6 V and 27 C on every code
+* dac law at the corner on six codes (ib1 is 1.26 idac), drift against 0.6 V and 27 C on every code
 set dac_worst = 0
 set drift1_worst = 0
 set drift2_worst = 0
@@ -122,7 +122,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
   op
-  let law = 1.06*i(vmref)*(0.7 + 0.6*$code/31)
+  let law = 1.26*i(vmref)*(0.7 + 0.6*$code/31)
   let error = 100*(i(vm1)/law - 1)
   let listed = ($code = 0) | ($code = 1) | ($code = 15) | ($code = 16) | ($code = 30) | ($code = 31)
   if listed & (abs(error) > abs($dac_worst))
