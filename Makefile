@@ -6,13 +6,14 @@ LADDER_ARGS := --g1 30e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 0.12e-12 --cout 0.9
 
 .PHONY: sim test pytest signoff ladder review layout
 
-# main figures of the filter at the typical corner, the benches side by side
-SIM_BENCHES := ac noise thd tones power
+# main figures of the filter at the typical corner, the benches side by side; the two-tone
+# transient (function rows) is the longest run and stays in make test
+SIM_BENCHES := ac noise thd power
 
 sim:
 	@mkdir -p build/sim; pids=""; \
 	for bench in $(SIM_BENCHES); do \
-		signoff sim signoff/yamfilt.toml $$bench --corner tt --samples 0 --out build/sim/$$bench \
+		signoff sim signoff/yamfilt.toml $$bench --corner tt --samples 0 -j 2 --out build/sim/$$bench \
 			> build/sim/$$bench.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

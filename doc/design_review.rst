@@ -35,7 +35,9 @@ scale 1 unless another bench is named.
      - serious
      - gmin = 1e-18 with abstol = 1e-16, and the row divider_dc_gain.
      - divider_dc_gain at every corner and ib scale
-     - Met: 0.81 at ss_cold, 0.98 at tt, 1.00 at ff_hot (ib scale 1).
+     - Met on the schematic: 0.81 at ss_cold, 0.98 at tt, 1.00 at ff_hot (ib
+       scale 1). On the extracted OTA the row reads 1.12 at tt with ib scale
+       0.35 (missed, three attempts in the failure notes, listed).
    * - R3
      - Junction leakage takes over the bulk node at 70 C.
      - serious
@@ -107,7 +109,10 @@ scale 1 unless another bench is named.
      - Headroom designed at both extremes, saturation_margin row.
      - saturation_margin at every corner, ib scale 1 and 1.25
      - Met: 5.5 mV at ss_cold, 7.6 mV at ff_hot. At ib scale 0.35 and ff_hot
-       the pMOS diodes sit at 77 mV to 80 mV (-41 mV), listed.
+       the pMOS diodes sit at 77 mV to 80 mV (-41 mV), and at 0.47 (ota3 at
+       code 0) 28 mV short; ota2 at its trimmed code at ss_cold (ib scale
+       1.36) has 100.2 mV of source-to-well bias. Listed, with one attempt and
+       the analysis in the failure notes.
    * - R13
      - Hot diodes fall under 2 UT.
      - serious

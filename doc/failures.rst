@@ -529,6 +529,22 @@ schematic, so its wiring adds excess phase. Its gm1 is 4 % lower at tt, and
 with the wiring capacitance the trim code rises by four at every corner (20 at
 tt, 22 at ss_cold, 18 at ff_hot).
 
+On the extracted OTA the startup bench read -23.7 mV at tt sample 2, outside
+the row. The extracted and the schematic OTA spread alike before the loop: the
+ota bench's output common-mode current over 10 samples at tt has a sigma of
+0.50 nA extracted and 0.45 nA on the schematic (runs build/s1/mmx and mms);
+the draws differ because the instances differ. A third attempt doubled the
+sense pairs' width at the same current (92.4/0.15 um, 168 fingers), which
+halves their threshold variance. On the schematic at tt, with the trim centred
+as it is now, the 10 samples spanned -16.1 mV to +6.0 mV with a sigma of
+6.8 mV, against -16.7 mV to +9.2 mV and 7.7 mV with the present pairs (runs
+build/s1/st3 and st0). Sample 3 moved from -16.7 mV to -16.1 mV only, so the
+rest of the OTA (mostly the output mirrors, whose current error the loop
+divides by its gain) now sets the worst samples, and wider sense pairs alone
+cannot bring the sigma near the 5 mV that would hold 20 mV at four sigma. The
+attempt was not kept. The next step is more CMFB loop gain at the same phase
+margin, or output mirrors of larger area.
+
 Pseudo-resistor fingers without diffusion
 -----------------------------------------
 
@@ -628,3 +644,158 @@ raised the passband peak to +2.20 dB at tt, +2.49 dB at ss_cold and +0.65 dB at
 ff_hot, against +1.48 dB, +1.77 dB and +0.36 dB with the present ladder (ac
 bench, extracted). The present ladder was kept. Less capacitance under the chain and a synthesis
 that carries each input node's capacitance are the next steps.
+
+Divider gain at dc against 10 Hz on the extracted OTA
+-----------------------------------------------------
+
+Row divider_dc_gain reads 1.12 at tt with ib scale 0.35 on the extracted OTA.
+At tt the pseudo-resistors are capacitive at 10 Hz, so the divider's 10 Hz gain
+is the capacitive ratio and sees every capacitance from the bulk node to vss,
+while its dc gain is the ratio of the pseudo-resistors alone. The share of each
+capacitance group was found by deleting it from a copy of the merged netlist
+and rerunning the ota bench at tt with ib scale 0.35 (``signoff sim
+signoff/ota.toml ota --corner tt --at ib_scale=0.35 -D reduced=COPY``):
+
+.. list-table:: divider_ratio with capacitance groups removed (extracted, tt, ib scale 0.35)
+   :header-rows: 1
+
+   * - netlist
+     - divider_ratio
+     - bulk_pf
+   * - as extracted
+     - 1.120
+     - 11.66
+   * - without the bulk nodes' 494 fF to vss
+     - 1.073
+     - 11.17
+   * - without the chains' inner nodes' capacitance to vss
+     - 1.057
+     - 11.13
+   * - without both
+     - 1.011
+     - 10.64
+   * - inner nodes' capacitance to vss moved onto their devices' wells
+     - 1.056
+     - 11.19
+
+Each inner node of a chain carries about 50 fF to vss: the met1 columns of its
+176 fingers and its gate strap run over the substrate between the well and the
+met2 rails. The bulk node's own 494 fF is mostly the wells of the chains' far
+halves, 3033 um2 on each bulk node at Magic's 0.12 fF/um2 (364 fF). Drawing
+the straps over their own wells therefore takes the ratio to about 1.06 at
+best, and the far-half wells stay.
+
+Attempt 1 compensated the divider as a probe is compensated: a shunt chain of
+the pseudo-resistor's own pairs (eight pairs of 72 fingers, a tenth of the four
+chains' conductance) from each bulk node to a new pin tied to vcm, so that the
+dc divider has the same shunt share as the 10 Hz one, and the share tracks over
+process and temperature. The ota bench moved that pin together with the p-side
+inputs in its junction measurement, so junction_share was unchanged. The
+ngspice option klu was needed for the operating point at tt with ib scale
+0.35; Sparse 1.3 failed there with every gminfactor, source step count and
+pivot setting tried.
+
+.. list-table:: Attempt 1, drawn and extracted (runs build/s1/a1k_ota_*, a1_ac_*, a1_thd_ff)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - divider_ratio, ib scale 0.35 / 1 / 1.25
+     - 1.037 / 1.021 / 1.015
+     - 0.954 / 0.848 / 0.817
+     - 1.001 / 1.001 / 1.001
+   * - gm1 at ib scale 1
+     - 24.8 nS (25.3 before)
+     - 25.9 nS (26.4)
+     - 25.3 nS (27.9)
+   * - passband_high, trimmed code
+     - +1.46 dB, code 28
+     - +1.84 dB, code 29
+     - -0.43 dB, code 26
+   * - thd at 0.55 V
+     -
+     -
+     - 1.063 % (0.82 % before)
+
+divider_dc_gain was met at every corner, but thd_hot_low_supply was lost. At
+ff 70 C one pseudo-resistor conducts 215 pS, more than a unit's 155 pS
+admittance at 10 Hz, so there the divider is resistive in the band and the
+shunt chains carry signal. The schematic at ff_hot and 0.55 V isolates it
+(``signoff sim signoff/yamfilt.toml thd --corner ff_hot --at vdd=0.55
+--schematic``):
+
+.. list-table:: THD at ff_hot and 0.55 V, schematic
+   :header-rows: 1
+
+   * - shunt
+     - thd_pct
+     - input_mvpp
+   * - none
+     - 0.953
+     - 578.8
+   * - attempt 1 (eight pairs of 72 fingers to vcm)
+     - 1.291
+     - 588.5
+   * - attempt 1 with the pin on an ideal source
+     - 1.291
+     - 588.5
+   * - sixteen pairs of 144 fingers, same conductance
+     - 1.474
+     - 593.1
+   * - one chain of sixteen pairs from bp to bn
+     - 1.484
+     - 593.0
+   * - linear 11.3 GOhm resistors (88 pS, the chain's conductance at ff 70 C)
+     - 1.013
+     - 580.6
+
+The loss is not the modulation of vcm, and not the shunt chain's own curvature
+(the more linear sixteen-pair chain is worse); a chain raises the input needed
+for 500 mVpp five times more than a linear resistor of its conductance. Its
+cause was not found. The shunt was not kept, and the OTA is as before.
+
+Attempt 2 halved the shunt (eight pairs of 36 fingers, a twentieth of the
+chains' conductance), drawn and extracted: divider_ratio 1.060 and 1.053 at tt
+with ib scale 1 and 1.25 (its supply transient at ib scale 0.35 stopped with a
+time step too small), 0.99 to 0.84 at ss_cold and 1.002 at ff_hot, with THD at
+ff_hot and 0.55 V of 0.936 % (runs build/s1/s36_*). The row is still missed at
+tt. Attempt 3 kept the half shunt and drew the chains' gate straps over their
+own wells. Each inner node then has 38 fF to vss in place of 50 fF, so most of
+it is the met1 columns and met2 rails above the well, while each bulk node's
+well grows from 3033 um2 to 4894 um2 (685 fF to vss with the shunt's own
+wells): 1.079, 1.061 and 1.054 at tt (run build/s1/strap_tt). Neither was kept.
+
+The row needs either about a tenth of the chains' conductance as a shunt, which
+takes THD at ff_hot and 0.55 V past 1 %, or about 1 pF less capacitance from
+the bulk nodes and the chains' inner nodes to vss. The far-half wells alone
+hold the ratio near 1.07. Next steps: a chain layout whose inner nodes are
+wired over their own wells, with a shunt of a few percent, and the cause of
+the shunt chain's distortion at ff_hot.
+
+Diode headroom over the OTAs' current range
+-------------------------------------------
+
+With ib1 at 1.26 Idac the OTAs' ib pins carry from 0.47 (ota3 at code 0) to
+1.69 (ota2 at code 31) times the ota bench's 20.2 nA, and at its trimmed code
+ota2 runs near 1.36 at ss_cold. The project rows on the ota bench are judged at
+ib scale 0.35, 1 and 1.25 (saturation_margin at 1 and 1.25). Outside them, on
+the ota bench (``--at ib_scale=0.47,1,1.36``, schematic runs build/s1/p0_ff and
+p0_ss, extracted runs build/s1/hr_*):
+
+- ff_hot, ib scale 0.47: the pMOS diodes (the ib diode and p1, p2) sit 28 mV
+  below 4 UT (-28.3 mV schematic, -28.0 mV extracted), the nMOS diodes meet it.
+- ss_cold, ib scale 1.36: source-to-well bias 100.5 mV schematic and 100.2 mV
+  extracted against the row's 100 mV, saturation margin 3.2 mV and 3.1 mV.
+- ss_cold, ib scale 1.69 (extracted): 105.6 mV and -3.2 mV.
+
+One attempt halved the width of every pfet_01v8_lvt unit of the OTA, diodes and
+copies alike, so that the ratios hold and each diode's VSG rises by n UT ln 2:
++1.9 mV at ff_hot with ib scale 0.47, but -10.8 mV at ss_cold with ib scale 1,
+where the present units leave 5.5 mV (schematic, runs build/s1/p_*). It was not
+kept. A diode's VSG moves by about n UT ln 3.6 from the lowest current to the
+highest and by the threshold's spread from ff 70 C to ss 0 C, and at 0.55 V the
+pMOS diodes, the nMOS copies under them and the pair's drains share one supply,
+so one W/L cannot hold 4 UT at both ends. A narrower code range per corner, or
+diodes whose VSG is set by a loop, are the next steps.

@@ -61,6 +61,12 @@ def header_point(text):
     return vdd, temp
 
 
+# The trim decks run op and ac only, and solve with KLU: Sparse 1.3 finds no operating point for
+# tt sample 12 at code 25, 0.6 V and 27 C on the extracted ota, which KLU finds. The other benches
+# keep Sparse, since ngspice 45 runs no noise analysis with KLU.
+KLU = ".option klu"
+
+
 def bits_param(code):
     """The .param line that sets the trim pins' levels for a code."""
     return ".param " + " ".join(f"trim_bit{bit}={(code >> bit) & 1}" for bit in range(5))
@@ -81,6 +87,7 @@ def deck(header, netlist, root, points, code):
     runs = "\n".join(runs)
     return f"""* yamfilt trim runs at code {code}
 {point_header(header, *points[0])}
+{KLU}
 .include {netlist}
 .include {root}/benches/fixture.sp
 {bits_param(code)}

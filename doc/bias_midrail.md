@@ -8,7 +8,7 @@ The output currents must follow the PTAT reference within 1 % over supply and te
 
 The reference current flows through an always-on switch into a bank of 31/0.6 LSB units (xref, xrefodd, xrefsw). The fixed branch of 0.7 Iref and the five binary bits are banks of the same unit, each reaching the summing node s through a switch driven from its trim pin, and every switch is 1 um wide for each unit it carries. Every DAC transistor is the same 7/2 um nfet_01v8, because the kit's narrow-width terms make single devices of different widths disagree in a way that changes between process corners. Idac, the sum, is Iref (0.7 + 0.6 code/31).
 
-The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, which is also ib1, so s sits at the voltage of the ib pins. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 67.58 um device for ib3.
+The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, which is also ib1, so s sits at the voltage of the ib pins. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 67.4 um device for ib3.
 
 Two feedback loops hold the drains:
 
@@ -25,7 +25,7 @@ The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538.
 | --- | --- | --- |
 | iref | input | 20 nA PTAT reference, sunk by the cell; sits at the ib pins' level |
 | trim4 .. trim0 | input | static code at vdd or vss level, 16 is mid code |
-| ib1, ib2, ib3 | output, sink | 1.26, 1.298 and 0.676 Idac, drains of the output devices |
+| ib1, ib2, ib3 | output, sink | 1.26, 1.298 and 0.674 Idac, drains of the output devices |
 | vdd, vss | supply | 0.55 V to 0.65 V |
 
 | device | type | W/L (um) | count | reason |
@@ -39,7 +39,7 @@ The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538.
 | xmirror | nfet_01v8 | 50/4 | 1 | output mirror unit, wide enough for small narrow-width terms |
 | xout1_0..1 | nfet_01v8 | 63/4 | 2 | ib1 = 1.26 Idac |
 | xout2_0..1 | nfet_01v8 | 64.9/4 | 2 | ib2/ib1 = 1.03 |
-| xout3 | nfet_01v8 | 67.58/4 | 1 | ib3/ib1 = 0.538 |
+| xout3 | nfet_01v8 | 67.4/4 | 1 | ib3/ib1 = 0.538 |
 | xami, xadi | pfet_01v8_lvt | 1/12, 1.04/12 | 2 | reference comparator, xadi wider to cancel its anchor current |
 | xcmi, xcdi | pfet_01v8_lvt | 2/12 | 2 | mirror comparator |
 | xan1, xan2, xcn1, xcn2 | nfet_01v8 | 8/2 | 4 | comparator mirrors, strong enough that the inputs stay in control if the pins collapse |
@@ -87,7 +87,7 @@ The 0.6 V, 27 C points are set inside the deck by alterparam and reset, followed
 
 The switches are in triode only at ss, 0 C, 0.55 V. Elsewhere the low pins leave them too little gate drive and they work as cascodes, which is why switch_drop_mv is large there; the reference switch has the same current density and drop, so the DAC stays matched. The drift at tt is zero by definition.
 
-The crossings below were run before the output widths moved from the ratios 1.00, 1.03 and 0.422 to 1.06, 1.092 and 0.570 of Idac, and then to 1.26, 1.298 and 0.676; the loops and the DAC are the same. Crossings, from `signoff sim signoff/yamfilt.toml bias --corner ss_cold --at temp=70 --samples 0`, `... --corner ff_hot --at vdd=0.55 --at temp=0 ...`, `... --corner tt --at vdd=0.55,0.65 ...` and `... --corner ss_cold --at vdd=0.65 ...`:
+The crossings below were run before the output widths moved from the ratios 1.00, 1.03 and 0.422 to 1.06, 1.092 and 0.570 of Idac, and then to 1.26, 1.298 and 0.674; the loops and the DAC are the same. Crossings, from `signoff sim signoff/yamfilt.toml bias --corner ss_cold --at temp=70 --samples 0`, `... --corner ff_hot --at vdd=0.55 --at temp=0 ...`, `... --corner tt --at vdd=0.55,0.65 ...` and `... --corner ss_cold --at vdd=0.65 ...`:
 
 | figure | ss, 0.55 V, 70 C | ff, 0.55 V, 0 C | tt, 0.55 V | tt, 0.65 V | ss, 0.65 V, 0 C |
 | --- | --- | --- | --- | --- | --- |
