@@ -139,8 +139,8 @@ xbit4_14 d4 g1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 as=2.03 ad=2.03 ps=14.58 
 xbit4_15 d4 g1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58 $ lsb unit
 xsw4 s trim4 d4 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=20 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1 um a unit
 
-* summing load, a copy of the ota's ib load so that s sits at the ib pins'
-* voltage; change it together with the ota
+* summing load, a copy of the ota's ib load so that s sits near the ib pins'
+* voltage (about 8 mV above them, since ib1 is 1.26 idac); change it together with the ota
 xsum0t s s us0 vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=16.704 ad=16.704 ps=115.78 pd=115.78 $ ota ib load unit, top
 xsum0b us0 s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=5.568 ad=5.568 ps=38.98 pd=38.98 $ ota ib load unit, bottom
 xsum1t s s us1 vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=8 as=16.704 ad=16.704 ps=115.78 pd=115.78 $ ota ib load unit, top

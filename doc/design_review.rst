@@ -238,15 +238,17 @@ one third, so that corner has little margin left.
 Crossings
 ---------
 
-Each block's shortest bench was run once at three crossings outside CI, on the
-schematic of commit a696e5f (the circuit of the CI run on c56ff99): at ss,
-0.55 V, 70 C (``signoff sim signoff/yamfilt.toml BENCH --corner ss_cold --at
-temp=70 --samples 0``), at ff, 0.55 V, 0 C (``--corner ff_hot --at vdd=0.55 --at
-temp=0``), and with passives against transistors, ss devices with low
-resistors and capacitors at 0.55 V, 0 C and ff devices with high ones at
+Each block's shortest bench was run once at four crossings outside CI, on
+commit 472f796 with the extracted OTA (the bias cell and the mid-rail as
+schematics): at ss, 0.55 V, 70 C (``signoff sim CONFIG BENCH --corner ss_cold
+--at temp=70 --samples 0``), at ff, 0.55 V, 0 C (``--corner ff_hot --at
+vdd=0.55 --at temp=0``), and with passives against transistors, ss devices with
+low resistors and capacitors at 0.55 V, 0 C and ff devices with high ones at
 0.65 V, 70 C (two extra corners, ss_rc_low and ff_rc_high, in a scratch
-configuration that includes signoff/yamfilt.toml). The ota figures are at ib
-scale 1, the ac bench at the code that the crossing's own trim pass selects.
+configuration CONFIG that includes signoff/yamfilt.toml). The ota bench ran at
+ib scale 0.35, 1 and 1.25 and the table gives ib scale 1; the ac bench ran at
+the code that the crossing's own trim pass selects. They replace the crossings
+run on the schematic of commit a696e5f.
 
 .. list-table::
    :header-rows: 1
@@ -257,65 +259,75 @@ scale 1, the ac bench at the code that the crossing's own trim pass selects.
      - ss devices, low passives
      - ff devices, high passives
    * - ota: gm1 (nS)
-     - 31.0
-     - 25.5
-     - 29.2
-     - 27.9
+     - 30.8
+     - 22.6
+     - 25.7
+     - 27.8
    * - ota: source-to-well bias (mV)
-     - 38.9
-     - 55.9
-     - 91.6
+     - 39.1
+     - 55.6
+     - 91.0
      - -49.4
    * - ota: saturation margin (mV)
-     - 11.7
-     - 10.7
-     - 5.5
-     - 7.6
+     - 11.4
+     - 10.9
+     - 5.4
+     - 8.0
    * - ota: junction share
-     - 0.110
-     - 0.018
-     - 0.228
+     - 0.083
+     - 0.017
+     - 0.210
      - 0.004
+   * - ota: divider_ratio (ib scale 0.35 / 1 / 1.25)
+     - 1.013 / 1.004 / 1.002
+     - 1.140 / 1.125 / 1.119
+     - 1.055 / 0.932 / 0.893
+     - 1.003 / 1.003 / 1.003
    * - bias: drift of ib1 against PTAT (%)
-     - 0.07
-     - -0.02
-     - -0.13
      - 0.06
+     - -0.04
+     - -0.40
+     - 0.07
    * - bias: least headroom (UT)
      - 7.0
      - 8.6
-     - 4.4
+     - 4.1
      - 11.4
    * - midrail: vcm less vdd/2 (mV)
-     - 5.7
+     - 6.9
      - 0.0
      - 0.1
      - 0.2
    * - ac: trim code (mid-code cutoff)
-     - 18 (143.5 Hz)
-     - 14 (155.5 Hz)
-     - 7 (179.3 Hz)
-     - 27 (124.4 Hz)
+     - 18 (144.6 Hz)
+     - 15 (151.5 Hz)
+     - 9 (174.4 Hz)
+     - 26 (125.5 Hz)
    * - ac: lowest passband gain (dB)
-     - -0.49
-     - -0.18
-     - -0.13
-     - -1.05
+     - -0.53
+     - -0.17
+     - -0.16
+     - -0.91
    * - ac: highest passband gain (dB)
-     - 0.01
-     - 1.27
-     - 1.76
-     - -0.83
+     - 0.32
+     - 1.47
+     - 1.95
+     - 0.09
    * - ac: 10 Hz less 450 Hz (dB)
-     - 35.4
      - 35.6
-     - 35.2
-     - 36.4
+     - 35.8
+     - 35.6
+     - 36.1
 
-Every OTA, bias and mid-rail row holds at the crossings, the ota rows at ib
-scale 0.35, 1 and 1.25. The passband peak of passband_high reaches 1.76 dB with
-ss devices and low capacitors, where the mid-code cutoff is highest and the
-code lowest; it is the same open row. The bias bench prints a switch drop of
-39 mV and 70 mV at the first two crossings against the 10 mV of dac_switch_drop,
-a row held at ss_cold only, because elsewhere a closed switch's drop is matched
-by the reference switch (dac_law holds within 0.23 % at every crossing).
+The bias and mid-rail rows hold at every crossing but dac_switch_drop, which
+reads 39 mV, 70 mV and 174 mV at the ss 70 C, ff 0 C and ff high-passive
+crossings against its 10 mV. That row is held at ss_cold only, because
+elsewhere a closed switch's drop is matched by the reference switch (dac_law
+holds within 0.54 % at every crossing). The ota rows hold where they hold at
+the corners, with the same two exceptions: divider_dc_gain is missed wherever
+the pseudo-resistors are capacitive at 10 Hz and the junctions leak little
+(1.12 to 1.14 at ff, 0 C, and 1.055 at ib scale 0.35 with ss devices and low
+passives), and saturation_margin at ib scale 0.35 at ff, 70 C is -41 mV (the
+row is held at ib scale 1 and 1.25; both are listed). The passband peak of
+passband_high reaches 1.95 dB with ss devices and low passives, where the
+mid-code cutoff is highest and the code lowest; it is the same open row.

@@ -788,7 +788,7 @@ p0_ss, extracted runs build/s1/hr_*):
   below 4 UT (-28.3 mV schematic, -28.0 mV extracted), the nMOS diodes meet it.
 - ss_cold, ib scale 1.36: source-to-well bias 100.5 mV schematic and 100.2 mV
   extracted against the row's 100 mV, saturation margin 3.2 mV and 3.1 mV.
-- ss_cold, ib scale 1.69 (extracted): 105.6 mV and -3.2 mV.
+- ss_cold, ib scale 1.67 (extracted): 105.6 mV and -3.2 mV.
 
 One attempt halved the width of every pfet_01v8_lvt unit of the OTA, diodes and
 copies alike, so that the ratios hold and each diode's VSG rises by n UT ln 2:
@@ -799,3 +799,31 @@ highest and by the threshold's spread from ff 70 C to ss 0 C, and at 0.55 V the
 pMOS diodes, the nMOS copies under them and the pair's drains share one supply,
 so one W/L cannot hold 4 UT at both ends. A narrower code range per corner, or
 diodes whose VSG is set by a loop, are the next steps.
+
+Trimmed run of tt sample 12 without an operating point
+------------------------------------------------------
+
+The trim bench found no operating point for tt sample 12 at code 25, 0.6 V and
+27 C on the extracted OTA: dynamic and true gmin stepping and source stepping
+all failed with Sparse 1.3, while the last iterations moved no node by more
+than 15 uV. The same deck with ngspice's KLU solver (option klu) finds the
+point, and a whole sign-off run with KLU in every bench gave all 20 trimmed
+samples (136.0 Hz to 163.2 Hz). KLU could not stay in the configurations:
+ngspice 45 runs no noise analysis with it, and the thd and range transients at
+tt did not finish in 30 minutes. The trim decks, which run op and ac only, now
+set it themselves (yamfilt/trim.py), and every other bench keeps Sparse.
+
+Trim codes near the top of the DAC on the extracted OTA
+-------------------------------------------------------
+
+With ib1 at 1.06 Idac, the value that put ota1 at the synthesis' g1 on the
+schematic OTA, the extracted OTA's lower gm1 and its divider capacitance left
+the cutoff at mid code at 125.5 Hz at tt, and the trim pass chose codes 26, 28
+and 25 at tt, ss_cold and ff_hot, and up to 29 over the mismatch seeds, three
+to six codes from the end of the range. The output mirror of the bias cell now
+gives 1.26 Idac (two 63 um devices for ib1, 64.9 um for ib2 and 67.4 um for
+ib3 against the 50 um unit), so that mid code sits near 150 Hz: codes 17, 18
+and 15, and 15 to 19 over 20 seeds (sign-off run on commit 472f796). The
+trimmed currents are unchanged, since the trimmed cutoff sets them; the power
+at mid code rises from 0.301 uW to 0.354 uW, and at ss_cold the ib pins keep
+4.1 UT at code 31 (4.4 UT before).

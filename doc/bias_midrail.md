@@ -8,7 +8,7 @@ The output currents must follow the PTAT reference within 1 % over supply and te
 
 The reference current flows through an always-on switch into a bank of 31/0.6 LSB units (xref, xrefodd, xrefsw). The fixed branch of 0.7 Iref and the five binary bits are banks of the same unit, each reaching the summing node s through a switch driven from its trim pin, and every switch is 1 um wide for each unit it carries. Every DAC transistor is the same 7/2 um nfet_01v8, because the kit's narrow-width terms make single devices of different widths disagree in a way that changes between process corners. Idac, the sum, is Iref (0.7 + 0.6 code/31).
 
-The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, which is also ib1, so s sits at the voltage of the ib pins. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 67.4 um device for ib3.
+The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, and ib1 is 1.26 Idac, so s sits about n UT ln 1.26 (8 mV at 27 C) above the voltage of the ib pins; the drift rows below include that difference. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 67.4 um device for ib3.
 
 Two feedback loops hold the drains:
 
@@ -67,23 +67,23 @@ The 0.6 V, 27 C points are set inside the deck by alterparam and reset, followed
 
 ### Results
 
-`signoff sim signoff/yamfilt.toml bias --corner CORNER --samples 0`, with CORNER tt, ss_cold and ff_hot:
+`signoff sim signoff/yamfilt.toml bias --corner CORNER --samples 0`, with CORNER tt, ss_cold and ff_hot, on commit 472f796 (ib1 at 1.26 Idac). At ss_cold the larger output currents leave the ib pins 4.1 UT at code 31 (4.4 UT at 1.06 Idac), and the DAC law and drift there grow from -0.23 % and -0.13 % to -0.54 % and -0.40 %:
 
 | figure | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) |
 | --- | --- | --- | --- |
 | supply_na | 32.4 | 29.3 | 37.3 |
-| ib1_na | 21.39 | 19.44 | 24.45 |
-| ib2_ratio | 1.0301 | 1.0299 | 1.0300 |
-| ib3_ratio | 0.5386 | 0.5414 | 0.5382 |
+| ib1_na | 25.41 | 23.06 | 29.04 |
+| ib2_ratio | 1.0301 | 1.0297 | 1.0300 |
+| ib3_ratio | 0.5372 | 0.5406 | 0.5368 |
 | switch_leak_lsb | 0.003 | 0.0003 | 0.054 |
 | switch_drop_mv | 51.8 | 3.3 | 174 |
-| headroom_ut | 9.4 | 4.4 | 11.4 |
-| dac_error_pct | -0.11 | -0.23 | -0.14 |
-| drift_pct | 0.000 | -0.13 | +0.06 |
-| drift2_pct | 0.000 | -0.17 | +0.07 |
-| drift3_pct | 0.000 | +0.48 | -0.08 |
+| headroom_ut | 9.4 | 4.1 | 11.4 |
+| dac_error_pct | -0.16 | -0.54 | -0.22 |
+| drift_pct | 0.000 | -0.40 | +0.07 |
+| drift2_pct | 0.000 | -0.46 | +0.07 |
+| drift3_pct | 0.000 | +0.36 | -0.07 |
 | startup_error_pct | 0.000 | 0.000 | 0.000 |
-| step_overshoot_pct | 24.4 | 17.5 | 18.5 |
+| step_overshoot_pct | 24.9 | 17.9 | 18.5 |
 
 The switches are in triode only at ss, 0 C, 0.55 V. Elsewhere the low pins leave them too little gate drive and they work as cascodes, which is why switch_drop_mv is large there; the reference switch has the same current density and drop, so the DAC stays matched. The drift at tt is zero by definition.
 
