@@ -111,8 +111,9 @@ scale 1 unless another bench is named.
      - Met: 5.5 mV at ss_cold, 7.6 mV at ff_hot. At ib scale 0.35 and ff_hot
        the pMOS diodes sit at 77 mV to 80 mV (-41 mV), and at 0.47 (ota3 at
        code 0) 28 mV short; ota2 at its trimmed code at ss_cold (ib scale
-       1.36) has 100.2 mV of source-to-well bias. Listed, with one attempt and
-       the analysis in the failure notes.
+       1.36) has 100.2 mV of source-to-well bias, and ota3 at its trimmed code
+       at ff_hot (0.67) 11.5 mV short. Listed, with three attempts and the
+       analysis in the failure notes.
    * - R13
      - Hot diodes fall under 2 UT.
      - serious

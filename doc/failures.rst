@@ -788,6 +788,8 @@ p0_ss, extracted runs build/s1/hr_*):
   below 4 UT (-28.3 mV schematic, -28.0 mV extracted), the nMOS diodes meet it.
 - ss_cold, ib scale 1.36: source-to-well bias 100.5 mV schematic and 100.2 mV
   extracted against the row's 100 mV, saturation margin 3.2 mV and 3.1 mV.
+- ff_hot, ib scale 0.67 (ota3 at its trimmed code): the pMOS diodes 11.5 mV
+  below 4 UT (extracted).
 - ss_cold, ib scale 1.67 (extracted): 105.6 mV and -3.2 mV.
 
 One attempt halved the width of every pfet_01v8_lvt unit of the OTA, diodes and
@@ -797,8 +799,23 @@ where the present units leave 5.5 mV (schematic, runs build/s1/p_*). It was not
 kept. A diode's VSG moves by about n UT ln 3.6 from the lowest current to the
 highest and by the threshold's spread from ff 70 C to ss 0 C, and at 0.55 V the
 pMOS diodes, the nMOS copies under them and the pair's drains share one supply,
-so one W/L cannot hold 4 UT at both ends. A narrower code range per corner, or
-diodes whose VSG is set by a loop, are the next steps.
+so one W/L cannot hold 4 UT at both ends. Two more attempts, on the schematic
+(runs build/s1/L16_* and k08_*, against k1_* for the present units):
+
+- every pfet_01v8_lvt unit at L = 16 um with its width kept, the same W/L as
+  the first attempt: +2.0 mV at ff_hot with ib scale 0.47 and -10.5 mV at
+  ss_cold with ib scale 1;
+- every unit at 0.8 of its width, at the currents that the trimmed filter runs:
+  -1.1 mV at ff_hot with ib scale 0.67 (ota3 at its code 15) against -11.8 mV
+  now, and -3.5 mV at ss_cold with ib scale 1.36 (ota2 at its code 18) against
+  +3.2 mV now.
+
+Scaling W/L by k moves the ff_hot margin by about 40 mV times ln(1/k) and the
+ss_cold one by about -23 mV times ln(1/k) (from these runs), so the trimmed
+ota3 at ff_hot needs k below 0.75 and the trimmed ota2 at ss_cold k above
+0.87. No single unit size holds both, and even at the trimmed codes ota3's
+pMOS diodes at ff_hot sit 11.5 mV below 4 UT on the extracted OTA (ib scale
+0.67, run build/s1/ffl). None of the attempts was kept.
 
 Trimmed run of tt sample 12 without an operating point
 ------------------------------------------------------
