@@ -45,6 +45,12 @@ def test_deck_sets_bits_and_points():
     assert "wrdata ac_055v_0c.dat vd" in lines and "wrdata ac_065v_70c.dat vd" in lines
 
 
+def test_deck_solves_with_klu_and_runs_no_noise():
+    text = trim.deck(".temp 27\n.param vdd=0.6", "cells.spice", "/root", [(0.6, 27.0)], 16)
+    assert ".option klu" in text.splitlines()
+    assert "noise" not in text.lower()
+
+
 def test_spice_init_turns_the_transient_fallback_off():
     init = trim.spice_init(ROOT)
     assert "set num_threads=1" in init and "set ngbehavior=hsa" in init

@@ -61,9 +61,9 @@ def header_point(text):
     return vdd, temp
 
 
-# The trim decks run op and ac only, and solve with KLU: Sparse 1.3 finds no operating point for
-# tt sample 12 at code 25, 0.6 V and 27 C on the extracted ota, which KLU finds. The other benches
-# keep Sparse, since ngspice 45 runs no noise analysis with KLU.
+# The trim decks run op and ac only, and solve with KLU: Sparse 1.3 found no operating point for
+# the trimmed run of tt sample 12 at 0.6 V and 27 C on the extracted ota, which KLU finds. The
+# other benches keep Sparse, since ngspice 45 runs no noise analysis with KLU.
 KLU = ".option klu"
 
 
