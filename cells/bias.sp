@@ -158,7 +158,7 @@ xcopy1b uc1 s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 as=5.568 ad=5.568 p
 
 * output mirror
 xmirror m g2 vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.58 pd=100.58 $ idac/2; 50 um keeps narrow-width terms under 0.2 %
-xout1_0 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=63 l=4 as=18.27 ad=18.27 ps=126.58 pd=126.58 $ ib1 = 1.26 idac puts mid code at 150 Hz at tt on the extracted ota (126 Hz at 1.06 idac)
+xout1_0 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=63 l=4 as=18.27 ad=18.27 ps=126.58 pd=126.58 $ ib1 = 1.26 idac puts mid code near 150 Hz at tt on the extracted ota (148 Hz; 126 Hz at 1.06 idac)
 xout1_1 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=63 l=4 as=18.27 ad=18.27 ps=126.58 pd=126.58 $ as xout1_0
 xout2_0 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=64.9 l=4 as=18.82 ad=18.82 ps=130.38 pd=130.38 $ ib2/ib1 = 1.03 from the ladder synthesis
 xout2_1 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=64.9 l=4 as=18.82 ad=18.82 ps=130.38 pd=130.38 $ ib2/ib1 = 1.03 from the ladder synthesis

@@ -19,7 +19,7 @@ Two feedback loops hold the drains:
 
 Each comparator is a tailless pair of pfet_01v8_lvt inputs with an nfet_01v8 mirror, so it works with its inputs anywhere from the pins' lowest level at ss, 0 C to near vdd. Its output is anchored by a weak diode (two 1/20 um devices in series) so that Newton iteration finds the operating point at every corner and code, and a thick-oxide kick device (nfet_g5v0d10v5) turns its output on when the loop's input rises with the output off, which removes the state in which the bias could rest with no current. Miller capacitors across the reference bank (xca) and the output mirror (xcc) set the loops' bandwidth. ib2 and ib3 reach their pins at other voltages than ib1. ib2 carries nearly ib1's current, so its pin sits close to ib1's, while ib3's smaller current puts its pin higher, which leaves ib3 0.6 % high at ss, 0 C (drift3_pct below).
 
-The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538. ib1 is 1.26 Idac, which puts the cutoff at mid code at 150 Hz at tt on the extracted OTA; at 1.06 Idac (ota1 at the synthesis' g1 of 30 nS on the schematic OTA) the extracted OTA gave 126 Hz at mid code and trim codes of 25 to 28. Each is the width of its output devices against the 50 um mirror unit. The summing load and the copy units must be kept equal to the ib load of the OTA, because s replaces the ib pins' voltage for the mirror loop.
+The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538. ib1 is 1.26 Idac, which puts the cutoff at mid code near 150 Hz at tt on the extracted OTA (147.9 Hz, sign-off run on 472f796); at 1.06 Idac (ota1 at the synthesis' g1 of 30 nS on the schematic OTA) the extracted OTA gave 126 Hz at mid code and trim codes of 25 to 28. Each is the width of its output devices against the 50 um mirror unit. The summing load and the copy units must be kept equal to the ib load of the OTA, because s replaces the ib pins' voltage for the mirror loop.
 
 | port | direction | description |
 | --- | --- | --- |
