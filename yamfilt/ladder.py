@@ -647,7 +647,9 @@ def netlist(ladder, command):
                 # floating node capacitors alternate plates to balance the bottom-plate load
                 top, bottom = (plus, minus) if len(first) > 1 or k % 2 == 0 else (minus, plus)
                 label = "%s%s_%d" % (name, plus[-1] if len(first) > 1 else "", k)
-                lines.append("x%s %s %s %s w=%g l=%g" % (label, top, bottom, MIM_CELL, side, side))
+                reason = ("%g um unit, the largest square of the array" % MIM_UNIT_UM if side == MIM_UNIT_UM
+                          else "remainder square that brings %s to its synthesised value" % name)
+                lines.append("x%s %s %s %s w=%g l=%g $ %s" % (label, top, bottom, MIM_CELL, side, side, reason))
     lines.append("")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
