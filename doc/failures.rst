@@ -2,11 +2,12 @@ Design failures
 ===============
 
 Each entry is a failure met while building the filter, with its cause and the
-fix that went into the design or the benches. Every figure here is from a
-schematic ngspice run of the bench named in the entry (the ota, bias, midrail,
-ac, cmfb, tones, power or startup deck), made at the time of the failure with
-the circuit as it then was. The first entries come from the first cut, the
-later ones from closing the corners.
+fix that went into the design or the benches. Every figure here is from an
+ngspice run of the bench named in the entry (the ota, bias, midrail, ac, thd,
+cmfb, tones, power, startup or trim deck), made at the time of the failure with
+the circuit as it then was, on the schematic unless the entry says that it ran
+on the extracted OTA. The first entries come from the first cut, the later ones
+from closing the corners and from the drawn OTA.
 
 Bulk nodes carried by the source junction
 -----------------------------------------
