@@ -10,7 +10,7 @@ LADDER_ARGS := --g1 30e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 0.12e-12 --cout 0.9
 # transient (function rows) is the longest run and stays in make test
 SIM_BENCHES := ac noise thd power
 
-sim:
+sim: layout
 	@mkdir -p build/sim; pids=""; \
 	for bench in $(SIM_BENCHES); do \
 		signoff sim signoff/yamfilt.toml $$bench --corner tt --samples 0 -j 2 --out build/sim/$$bench \
@@ -27,13 +27,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn ota (build/gds/ota.gds), Magic's netlist of it and that netlist with its fingers merged,
+# the drawn ota (build/gds/ota.gds), the junctions of its wells (cells/ota_wells.sp, generated),
+# Magic's netlist of it and that netlist with its fingers merged and its well area terms taken out,
 # which the ota and filter benches simulate. The extraction runs with the reduced key emptied, since
 # signoff refuses to extract while the configured netlist does not exist yet.
 layout:
-	$(PYTHON) layout/ota.py
+	$(PYTHON) layout/ota.py --wells cells/ota_wells.sp
 	signoff extract -D reduced= signoff/ota.toml ota
-	$(PYTHON) layout/reduce.py build/extracted/ota.spice build/reduced/ota.spice
+	$(PYTHON) layout/reduce.py build/extracted/ota.spice build/reduced/ota.spice --wells cells/ota_wells.sp
 
 signoff: layout
 	@for config in $(CONFIGS); do \

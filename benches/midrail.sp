@@ -3,9 +3,13 @@ yamfilt midrail bench
 vsup vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 xdut vcm vdd 0 midrail
 
-* n-well of the three otas' vcm devices and of the lower diode, to the
-* substrate, at an estimated area and perimeter
-dwell 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=2200 pj=1000
+* the wells of the three otas as drawn, of which only the vcm wells load the mid-rail,
+* and the lower diode's own well, estimated as in the top level
+vsignal signal 0 {vdd/2}
+xwells1 signal signal signal signal signal signal signal signal signal signal signal signal vcm signal vdd 0 ota_wells
+xwells2 signal signal signal signal signal signal signal signal signal signal signal signal vcm signal vdd 0 ota_wells
+xwells3 signal signal signal signal signal signal signal signal signal signal signal signal vcm signal vdd 0 ota_wells
+dwell 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=500 pj=90
 
 * p+ junctions of those devices on their wells (3 x 714 fingers of
 * 0.55/0.15 um), 50 mV forward or reverse, with the channels off

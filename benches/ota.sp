@@ -20,8 +20,7 @@ von outn vcm dc 0 ac 0
 ibulk 0 bp dc 0 ac 0
 
 xdut in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota
-dwp 0 bp sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
-dwn 0 bn sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
+xwells in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota_wells
 
 .control
 * reference proportional to absolute temperature, set here rather than by a
