@@ -64,3 +64,46 @@ def test_engineering_suffixes_are_read():
     assert reduce.parse("0.42") == pytest.approx(0.42)
     with pytest.raises(ValueError):
         reduce.parse("wide")
+
+
+WELLS = """* generated wells
+.subckt ota_wells a b w vss
+dwa vss a sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40
+dww vss w sky130_fd_pr__model__parasitic__diode_ps2nw area=1000 pj=400
+.ends ota_wells
+"""
+
+
+def test_well_areas_read_from_the_diodes():
+    assert reduce.well_areas(WELLS) == {"a": pytest.approx(100), "w": pytest.approx(1000)}
+
+
+def test_garbled_wells_file_fails():
+    with pytest.raises(ValueError):
+        reduce.well_areas("dwa vss a sky130_fd_pr__model__parasitic__diode_ps2nw pj=40\n")
+    with pytest.raises(ValueError):
+        reduce.well_areas("dwa a vss sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40\n")
+    with pytest.raises(ValueError):
+        reduce.well_areas("* no diode\n")
+
+
+def test_area_term_leaves_the_wiring():
+    lines = ["Cw0 a vss 15f", "Cw1 vss a 1.5e-15", "Cw2 a b 1e-15", ".ends ota"]
+    kept, short = reduce.remove_well_area(lines, {"a": 100.0})
+    assert short == []
+    assert "Cw2 a b 1e-15" in kept
+    wire = next(line for line in kept if line.startswith("Cwire_a"))
+    assert wire.split()[1:3] == ["a", "vss"]
+    assert float(wire.split()[3]) == pytest.approx(16.5e-15 - 12e-15)
+    assert kept[-1] == ".ends ota"
+
+
+def test_net_with_less_than_its_area_term_is_reported():
+    kept, short = reduce.remove_well_area(["Cw0 w vss 100f", ".ends ota"], {"w": 1000.0})
+    assert short == ["w"]
+    assert not any(line.startswith("C") for line in kept)
+
+
+def test_well_net_without_extracted_capacitance_fails():
+    with pytest.raises(ValueError):
+        reduce.remove_well_area(["Cw0 a b 1f", ".ends ota"], {"a": 100.0})
