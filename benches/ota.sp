@@ -47,6 +47,21 @@ echo "output_cm_na = $&output_cm_na"
 echo "output_offset_na = $&output_offset_na"
 echo "bulk_diff_mv = $&bulk_diff_mv"
 
+* well junctions beyond the area term that magic extracts (0.12 fF/um2), on the
+* bulk node and on the worst divider input port
+let bulk_junction_pf = 1e12*(@d.xwells.dwbp[cd] - 0.12e-15*@d.xwells.dwbp[area])
+let port_junction_pf = 1e12*(@d.xwells.dwin1p[cd] - 0.12e-15*@d.xwells.dwin1p[area])
+let port2_pf = 1e12*(@d.xwells.dwin2p[cd] - 0.12e-15*@d.xwells.dwin2p[area])
+let port3_pf = 1e12*(@d.xwells.dwin3p[cd] - 0.12e-15*@d.xwells.dwin3p[area])
+if port2_pf > port_junction_pf
+  let port_junction_pf = port2_pf
+end
+if port3_pf > port_junction_pf
+  let port_junction_pf = port3_pf
+end
+echo "bulk_junction_pf = $&bulk_junction_pf"
+echo "port_junction_pf = $&port_junction_pf"
+
 * headroom from node voltages only, so that the extracted layout runs too:
 * |vds| of every saturated device (self-cascode tops, pairs, xna) and the vgs
 * of every diode-connected unit, less 4 ut. The load of vb is left out, since

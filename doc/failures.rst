@@ -845,3 +845,19 @@ and 15, and 15 to 19 over 20 seeds (sign-off run on commit 472f796). The
 trimmed currents are unchanged, since the trimmed cutoff sets them; the power
 at mid code rises from 0.301 uW to 0.354 uW, and at ss_cold the ib pins keep
 4.1 UT at code 31 (4.4 UT before).
+
+Wells that the extraction leaves out
+------------------------------------
+
+Magic's sky130 extraction gives each n-well only its area term (0.12 fF/um2) to
+vss, and the top level's well diodes had been dropped when the extracted OTA
+came in. With the wells of layout/ota.py as drawn (82 wells, 77 of them
+minimum-width strips; bp and bn 3033 um2 and 7244 um of edge, each heavy input
+port 1484 um2 and 3547 um) put back as whole ps2nw diodes beside each OTA and
+the area term taken out of the extracted netlist (commit a1fbd9c, extracted
+OTA), the ota bench at tt reads bulk_pf 15.2 pF (11.7 pF before), gm1 19.4 nS
+at ib scale 1 (25.3 nS), divider_ratio 1.43 and no operating point at ib scale
+0.35, and the ac bench at tt reads 100.8 Hz at mid code, trim code 31, a trimmed
+cutoff of 128.5 Hz and +1.82 dB of passband peak. The edges of the strips are
+almost all of it (0.58 fF/um against 0.09 fF/um2). The fix is compact wells, one
+for each well net, and a ladder synthesised for the loads that remain.
