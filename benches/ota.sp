@@ -176,7 +176,24 @@ alter ibulk ac = 1
 ac lin 1 100 100
 let bulk_pf = 1e12*imag(1/v(bp))/(2*pi*100)
 echo "bulk_pf = $&bulk_pf"
+set bulk_pf = $&bulk_pf
 alter ibulk ac = 0
+
+* capacitance of a heavy and a light input to ground beside the divider: the
+* input's whole capacitance less its path through the divider, which the
+* divider's own gain gives
+alter vi1p ac = 1
+ac lin 1 100 100
+let share = real(v(bp))
+let port_heavy_pf = 1e12*imag(-i(vi1p))/(2*pi*100) - share*(1 - share)*$bulk_pf
+echo "port_heavy_pf = $&port_heavy_pf"
+alter vi1p ac = 0
+alter vi2p ac = 1
+ac lin 1 100 100
+let share = real(v(bp))
+let port_light_pf = 1e12*imag(-i(vi2p))/(2*pi*100) - share*(1 - share)*$bulk_pf
+echo "port_light_pf = $&port_light_pf"
+alter vi2p ac = 0
 
 * supply current from a transient
 tran 100u 2m

@@ -218,3 +218,11 @@ def test_committed_netlist_is_current():
     options = ladder.parser().parse_args(shlex.split(match.group(1)))
     model = ladder.from_options(options)
     assert ladder.netlist(model, "python3 -m yamfilt.ladder " + match.group(1)) == text
+
+
+def test_port_capacitance_comes_out_of_the_drawn_capacitors(loaded):
+    ported = ladder.synthesize(25e-9, ladder.Loads(cu=1e-12, cp=0.5e-12, port=(0.2e-12, 0.1e-12)))
+    assert np.max(np.abs(gain_error_db(ported))) < 0.05
+    assert ported.c1 < loaded.c1
+    assert ported.cl < loaded.cl
+    assert ported.c3 < loaded.c3

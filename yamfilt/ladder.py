@@ -193,6 +193,8 @@ class Loads:
     """Parasitics of the filter, SI units.
 
     gout is the output conductance of each OTA on the same half circuit as g.
+    port is the capacitance to ground of a heavy and of a light divider input,
+    beside the divider itself (its wells, wiring and the units' bottom plates).
     A source resistance of zero drives the input nodes from an ideal source.
     """
     cu: float = 1e-12
@@ -201,9 +203,10 @@ class Loads:
     gout: tuple = (0.0, 0.0, 0.0)
     source_resistance: float = 1e6
     load: float = 2e-12
+    port: tuple = (0.0, 0.0)
 
 
-IDEAL_LOADS = Loads(cu=0.0, cp=0.0, cout=0.0, gout=(0.0, 0.0, 0.0), source_resistance=0.0, load=0.0)
+IDEAL_LOADS = Loads(cu=0.0, cp=0.0, cout=0.0, gout=(0.0, 0.0, 0.0), source_resistance=0.0, load=0.0, port=(0.0, 0.0))
 
 
 @dataclass(frozen=True)
@@ -254,6 +257,9 @@ def _reduced_matrices(ladder):
     capacitance[3, 3] += loads.load / unit
     for k in range(3):
         conductance[k + 1, k + 1] += loads.gout[k] / ladder.g1
+    for inputs in ladder.wiring:
+        for weight, (node, _) in zip(WEIGHTS, inputs):
+            capacitance[index[node], index[node]] += loads.port[0 if weight == max(WEIGHTS) else 1] / unit
 
     gains = np.array([ladder.g1, ladder.g2, ladder.g3]) / ladder.g1
     if loads.cu > 0:
@@ -584,7 +590,8 @@ def synthesize(g1=25e-9, loads=Loads(), g2_ratio=1.0, wiring=CHOSEN_WIRING, star
     for fraction in np.linspace(0.0, 1.0, steps + 1)[1:]:
         partial = Loads(cu=fraction * loads.cu, cp=fraction * loads.cp, cout=fraction * loads.cout,
                         gout=tuple(fraction * value for value in loads.gout),
-                        source_resistance=loads.source_resistance, load=fraction * loads.load)
+                        source_resistance=loads.source_resistance, load=fraction * loads.load,
+                        port=tuple(fraction * value for value in loads.port))
         ladder, converged = _solve(replace(ladder, loads=partial))
         if not converged:
             raise RuntimeError("loaded synthesis did not converge at %.0f%% of the loads" % (100 * fraction))
@@ -755,6 +762,8 @@ def parser():
     parser.add_argument("--cout", type=float, default=0.1e-12, help="OTA output capacitance per side in F")
     parser.add_argument("--gout", type=float, nargs=3, default=(0.0, 0.0, 0.0),
                         metavar=("GOUT1", "GOUT2", "GOUT3"), help="OTA output conductances in S")
+    parser.add_argument("--port", type=float, nargs=2, default=(0.0, 0.0), metavar=("HEAVY", "LIGHT"),
+                        help="capacitance to ground of a heavy and a light divider input in F")
     parser.add_argument("--source-resistance", type=float, default=1e6, help="per side, in ohm")
     parser.add_argument("--load", type=float, default=2e-12, help="output load per side in F")
     parser.add_argument("--wiring", type=parse_wiring, default=CHOSEN_WIRING,
@@ -767,7 +776,7 @@ def parser():
 
 def from_options(options):
     loads = Loads(cu=options.cu, cp=options.cp, cout=options.cout, gout=tuple(options.gout),
-                  source_resistance=options.source_resistance, load=options.load)
+                  source_resistance=options.source_resistance, load=options.load, port=tuple(options.port))
     return synthesize(options.g1, loads, options.g2_ratio, options.wiring)
 
 
@@ -777,7 +786,7 @@ def main(argv=None):
 
     if options.enumerate:
         loads = Loads(cu=options.cu, cp=options.cp, cout=options.cout, gout=tuple(options.gout),
-                      source_resistance=options.source_resistance, load=options.load)
+                      source_resistance=options.source_resistance, load=options.load, port=tuple(options.port))
         print("\n".join(solution_table(enumerate_solutions(), options.g1, loads, options.g2_ratio)))
         print()
 
