@@ -201,6 +201,141 @@ def group(sheet, x, y, kind, bulk, parts):
     return pins, taps[-1] + 0.205
 
 
+# pseudo-resistor chains
+
+ROW_GAP = 0.47
+BAR = 0.44
+
+
+def substages(path):
+    """A chain's stages split into sub-stages of at most a run of fingers, bottom up, as (lower net,
+    upper net, w, l, fingers gated by the lower net, fingers gated by the upper net). A stage is split
+    into an odd number of them, alternately flipped, so that the next stage starts on its far net."""
+    found = []
+    for near, far, (model, w, l, fingers) in path:
+        size = max(1, int((RUN - 0.29) / (l + 0.28)))
+        count = -(-max(fingers.values()) // size)
+        count += 1 - count % 2
+        for k in range(count):
+            lower, upper = (near, far) if k % 2 == 0 else (far, near)
+            found.append((lower, upper, w, l, *(fingers[net] * (k + 1) // count - fingers[net] * k // count
+                                                for net in (lower, upper))))
+    return found
+
+
+def stack(sheet, x, y, path):
+    """One chain as a stack of sub-stages from its lower left corner (x, y), the bulk end at the
+    bottom. A sub-stage is two rows of fingers on diffusion columns that alternate between its two
+    nets, the lower row gated by the lower net and the upper row by the upper one. Between
+    sub-stages a poly bar joins the gates of the rows on either side of it, and an li strip over it
+    joins the columns of that net and meets the bar at a contact beyond the right end of the rows.
+    Strips of the bulk net run on to the taps at both ends. The strips of every other net are joined
+    by a met1 strap, at the left end for every second net along the chain and at the right end for
+    the rest, so that the straps of consecutive nets never meet. Returns the pin of the far end, the
+    right edge of the diffusion and the top of the last row."""
+    found = substages(path)
+    right = x + 0.29 + max(max(low, high) * (l + 0.28) for _, _, _, l, low, high in found)
+    order = {net: k for k, net in enumerate([path[0][0]] + [far for _, far, _ in path])}
+    bars = [(y, found[0][0])]
+
+    zone = y
+    for lower, upper, w, l, low, high in found:
+        pitch, bottom = l + 0.28, zone + BAR
+        rows = ((bottom, low), (bottom + w + ROW_GAP, high))
+        top = rows[1][0] + w
+        for number, (row, count) in enumerate(rows):
+            sheet.box("diff", x, row, x + 0.29 + count * pitch, row + w)
+            low_end, high_end = (zone + 0.13, row + w + 0.13) if number == 0 else (row - 0.13, top + 0.31)
+            for k in range(count):
+                sheet.box("poly", x + 0.285 + k * pitch, low_end, x + 0.285 + k * pitch + l, high_end)
+        for k in range(max(low, high) + 1):
+            cx, net = x + 0.145 + k * pitch, (lower, upper)[k % 2]
+            ends = [zone + 0.135] if net == lower else [top + 0.305]
+            for row, count in rows:
+                if k <= count:
+                    for ly in spread(row + 0.125, row + w - 0.125, 0.17, 0.34):
+                        sheet.box("licon", cx - 0.085, ly, cx + 0.085, ly + 0.17)
+                        ends += [ly - 0.085, ly + 0.255]
+            sheet.box("li", cx - 0.085, min(ends), cx + 0.085, max(ends))
+        zone = top
+        bars.append((zone, upper))
+
+    # bars, strips and straps
+    straps = {}
+    for zone, net in bars:
+        sheet.box("poly", x + 0.285, zone + 0.13, right + 0.53, zone + 0.31)
+        sheet.box("poly", right + 0.2, zone + 0.085, right + 0.53, zone + 0.355)
+        sheet.box("licon", right + 0.28, zone + 0.135, right + 0.45, zone + 0.305)
+        sheet.box("npc", right + 0.18, zone + 0.035, right + 0.55, zone + 0.405)
+        if order[net] == 0:
+            sheet.box("li", x - 0.835, zone + 0.135, right + 0.985, zone + 0.305)
+            continue
+        sx = x - 0.17 if order[net] % 2 == 0 else right + 0.03
+        sheet.box("li", min(sx - 0.085, x + 0.06), zone + 0.135, right + 0.53, zone + 0.305)
+        sheet.box("mcon", sx - 0.085, zone + 0.135, sx + 0.085, zone + 0.305)
+        straps.setdefault(net, []).append((sx, zone))
+    sheet.box("li", x - 0.835, y + 0.135, x - 0.665, y + BAR + 0.3)
+    for net, ends in straps.items():
+        sx = ends[0][0]
+        sheet.box("met1", sx - 0.13, ends[0][1] + 0.075, sx + 0.13, ends[-1][1] + BAR)
+    far = bars[-1][1]
+    return (far, straps[far][0][0], zone + BAR), right, zone
+
+
+def chain(sheet, x, y, kind, bulk, paths):
+    """Chains side by side in one well, with a tap at each end and between them. Returns the pins
+    and the right edge."""
+    pins, taps, tops = [], [x + 0.205], []
+    for path in paths:
+        pin, right, top = stack(sheet, taps[-1] + 0.75, y, path)
+        pins.append(pin)
+        sheet.box("psdm", taps[-1] + 0.625, y + BAR - 0.125, right + 0.125, top + 0.125)
+        taps.append(right + 0.9)
+        tops.append(top)
+    bottom, top = y + BAR, max(tops)
+    for tx in taps:
+        pins.append((bulk, tx, tap(sheet, tx, bottom, top - bottom)))
+        sheet.box("nsdm", tx - 0.33, bottom - 0.125, tx + 0.33, top + 0.125)
+    sheet.well(bulk, x - 0.18, bottom - 0.18, taps[-1] + 0.385, top + 0.18)
+    return pins, taps[-1] + 0.205
+
+
+def chains():
+    """Every cut-off device (gate on its source) of the table, one well of chains for each bulk net.
+    A chain runs from the bulk net through stages of fingers across the same two nets."""
+    wells = {}
+    for name, (model, w, l, fingers, drain, gate, source, bulk) in TABLE.items():
+        if gate != source:
+            continue
+        if model != "pfet_01v8":
+            raise ValueError(f"{name}: chains are drawn for pfet_01v8 only")
+        stages = wells.setdefault(bulk, {})
+        size, counts = stages.setdefault(frozenset((drain, source)), ((model, w / fingers, l), {}))
+        if size != (model, w / fingers, l):
+            raise ValueError(f"{name}: fingers of one stage must have one size")
+        counts[gate] = counts.get(gate, 0) + fingers
+
+    groups = []
+    for bulk, stages in wells.items():
+        paths = []
+        while stages:
+            net, path = bulk, []
+            while (key := next((key for key in stages if net in key), None)):
+                (size, counts), (far,) = stages.pop(key), key - {net}
+                path.append((net, far, (*size, {net: counts.get(net, 0), far: counts.get(far, 0)})))
+                net = far
+            if not path:
+                raise ValueError(f"a chain in the well of {bulk} does not start at {bulk}")
+            paths.append(path)
+        groups.append(("chain", bulk, paths))
+    return groups
+
+
+def chain_width(paths):
+    return 0.41 + sum(1.94 + max(max(low, high) * (l + 0.28) for _, _, _, l, low, high in substages(path))
+                      for path in paths)
+
+
 # capacitors
 
 def mim(sheet, x, y, size, net=None):
@@ -276,7 +411,7 @@ def build(name, rows, arrays, ports):
     for number, row in enumerate(rows):
         part, x, pins = Sheet(f"row{number}", sheet.layout), 0.0, []
         for kind, bulk, parts in row:
-            found, x = group(part, x, 0.0, kind, bulk, parts)
+            found, x = (chain if kind == "chain" else group)(part, x, 0.0, kind, bulk, parts)
             pins += found
             x += GROUP_GAP
         drawn.append((part, pins, x - GROUP_GAP))
@@ -452,31 +587,18 @@ def well(*names, share=1, piece=0, dummies=False):
     return model.replace("_01v8", ""), bulk, [part(name, share, piece, dummies) for name in names]
 
 
-def wells(prefix):
-    """The devices whose names start with prefix, one well for each bulk net."""
-    bulks = {}
-    for name in TABLE:
-        if name.startswith(prefix):
-            bulks.setdefault(TABLE[name][-1], []).append(name)
-    return [well(*names) for names in bulks.values()]
-
-
 def fill(groups, width=WIDTH):
-    """Rows of at most width from a list of groups, a group split into wells of its own where it would overrun."""
+    """Chain wells in as few rows of about width as they need, of even length."""
+    lengths = [chain_width(group[2]) for group in groups]
+    total = sum(lengths) + GROUP_GAP * (len(groups) - 1)
+    share = total / -(-total // width)
     rows, row, x = [], [], 0.0
-    for kind, bulk, parts in groups:
-        taken = []
-        for w, l, columns, gate, dummies in parts:
-            length = (len(columns) - 1) * (l + 0.28) * (1 + 1.3 / RUN) + 1.2
-            if x + length > width and (taken or row):
-                if taken:
-                    row.append((kind, bulk, taken))
-                rows.append(row)
-                row, taken, x = [], [], 0.0
-            taken.append((w, l, columns, gate, dummies))
-            x += length
-        row.append((kind, bulk, taken))
-        x += GROUP_GAP + 2.0
+    for group, length in zip(groups, lengths):
+        if row and x + length / 2 > share:
+            rows.append(row)
+            row, x = [], 0.0
+        row.append(group)
+        x += length + GROUP_GAP
     return rows + [row]
 
 
@@ -504,7 +626,7 @@ FLOORPLAN = [
     [well("xtat", "xtab", "xtct", "xtcb")],
     centroid(0),
     centroid(1),
-    *fill([*wells("xrp"), *wells("xrn")]),
+    *fill(chains()),
 ]
 
 # Magic extracts each n-well's area term alone, so the junctions go in at the level above the ota,
