@@ -861,3 +861,14 @@ at ib scale 1 (25.3 nS), divider_ratio 1.43 and no operating point at ib scale
 cutoff of 128.5 Hz and +1.82 dB of passband peak. The edges of the strips are
 almost all of it (0.58 fF/um against 0.09 fF/um2). The fix is compact wells, one
 for each well net, and a ladder synthesised for the loads that remain.
+
+Operating point at ib scale 0.35 with the well diodes
+----------------------------------------------------
+
+With the ps2nw diodes of the bulk nodes in the ota bench, its run at tt and ib
+scale 0.35 found no operating point: Newton iteration, gmin stepping and source
+stepping all failed, both with the wells as drawn and with the compact wells.
+A linear capacitor in place of the diodes, or a diode with its area term alone,
+converged, and so did the full diodes once Newton iteration was allowed 10,000
+iterations before gmin stepping (itl1, 2,000 before), which both configurations
+now set. KLU, finer gmin stepping and more source steps did not help.
