@@ -91,7 +91,7 @@ let m[32] = v(cm)
 let saturation_margin_mv = 1000*(vecmin(m) - 4*ut)
 echo "saturation_margin_mv = $&saturation_margin_mv"
 
-* heavy input: divider gain near dc, at 1 Hz and at 10 Hz, and transconductance
+* heavy input: divider gain near dc, at 1 Hz, 10 Hz and 150 Hz, and transconductance
 alter vi1p ac = 0.5
 alter vi1n ac = -0.5
 ac lin 1 1e-9 1e-9
@@ -103,6 +103,10 @@ let divider_1hz = mag(v(bp)-v(bn))
 set divider_1hz = $&divider_1hz
 ac lin 1 10 10
 let divider_ac = real(v(bp)-v(bn))
+let divider_10hz = mag(v(bp)-v(bn))
+let divider_10hz_deg = 180/pi*cph(v(bp)-v(bn))
+set divider_10hz = $&divider_10hz
+set divider_10hz_deg = $&divider_10hz_deg
 let divider_ratio = $divider_dc/divider_ac
 let divider_flat_ratio = $divider_1hz/mag(v(bp)-v(bn))
 let gm1_ns = 1e9*real(i(vop)-i(von))/2
@@ -113,7 +117,13 @@ echo "gm1_ns = $&gm1_ns"
 set gm1_ns = $&gm1_ns
 ac lin 1 150 150
 let gm1_phase_deg = 180/pi*cph(i(vop)-i(von))
+let gm1_150hz_ns = 1e9*mag(i(vop)-i(von))/2
+let divider_shelf = mag(v(bp)-v(bn))/$divider_10hz
+let divider_lag_deg = 180/pi*cph(v(bp)-v(bn)) - ($divider_10hz_deg)
 echo "gm1_phase_deg = $&gm1_phase_deg"
+echo "gm1_150hz_ns = $&gm1_150hz_ns"
+echo "divider_shelf = $&divider_shelf"
+echo "divider_lag_deg = $&divider_lag_deg"
 alter vi1p ac = 0
 alter vi1n ac = 0
 
@@ -140,9 +150,22 @@ alter vi3p ac = 1
 ac lin 1 1e-9 1e-9
 let junction_ratio = 1/real(v(bp)) - 1
 echo "junction_ratio = $&junction_ratio"
+
+* admittance from the bulk node to ground over the divider's, every input
+* driven differentially at 150 Hz. At tt this is the capacitance share that a
+* conductance from the bulk node to ground must match.
+alter vi1n ac = -1
+alter vi2n ac = -1
+alter vi3n ac = -1
+ac lin 1 150 150
+let bulk_share = real(1/v(bp) - 1)
+echo "bulk_share = $&bulk_share"
 alter vi1p ac = 0
 alter vi2p ac = 0
 alter vi3p ac = 0
+alter vi1n ac = 0
+alter vi2n ac = 0
+alter vi3n ac = 0
 
 * differential output conductance and capacitance, per side
 alter vop ac = 0.5
