@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LADDER_ARGS := --g1 30e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 0.12e-12 --cout 0.99e-12 --gout 0.175e-9 0.18e-9 0.095e-9
+LADDER_ARGS := --g1 31.4e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 1.05e-12 --cout 1.25e-12 --gout 0.249e-9 0.256e-9 0.128e-9 --port 0.308e-12 0.184e-12
 
 .PHONY: sim test pytest signoff ladder review layout
 

@@ -872,3 +872,67 @@ A linear capacitor in place of the diodes, or a diode with its area term alone,
 converged, and so did the full diodes once Newton iteration was allowed 10,000
 iterations before gmin stepping (itl1, 2,000 before), which both configurations
 now set. KLU, finer gmin stepping and more source steps did not help.
+
+Chain stacks against the tap rule
+---------------------------------
+
+The first compact drawing of the pseudo-resistor chains (each stage folded into
+two diffusion rows inside one well for each bulk net) gave 832 Magic DRC errors
+(licon.14), because the contact pad at the end of each poly bar stood 0.145 um
+from the tap diffusion against 0.19 um. The taps now stand 0.9 um past the end
+of the diffusion, which leaves 0.245 um.
+
+Chain stacks with split nets
+----------------------------
+
+The same drawing first extracted 366 nets against the schematic's 110. The poly
+bars and li strips that carry one net between the sub-stages of a stage were not
+joined, because the li of one sub-stage cannot cross the bar of the other net.
+They are now joined by met1 straps at alternating ends of the stack, and the
+strips of the bulk net run straight to the taps.
+
+Gate loop out of range at sf, 0.55 V, 0 C
+-----------------------------------------
+
+The replica loop holds the replica's source at the VGS of xna, an nFET, and the
+pair's gate follows at one pFET VSG below the source. From ss to sf at 0.55 V
+and 0 C the nFET's diode voltage falls 46 mV and the pair needs 33 mV more VSG,
+so vb falls from 99.7 mV to 27.2 mV (schematic, ib scale 1), the ota bench's
+saturation margin reads -67 mV (extracted) and the ac and trim benches find no
+operating point at 0 C. Three resizings were tried on the schematic: xna at
+w = 0.42 um (vb 121 mV at sf but 234 mV at ss_cold, about 200 mV of forward
+source-to-well bias), the replica as pfet_01v8_lvt at l = 0.35 um (vb 148 mV and
+255 mV, a wider gap) and xna as a regular-VT nFET of 27/1 um (vb 17 mV and 69
+mV). At ss_cold the OTA already sits 3.8 mV above its vb floor and 2.4 mV under
+the 100 mV source-to-well limit, so a resize that lifts sf breaks ss_cold. The
+fix needs a second path that holds vb near 4 UT at the cold slow corners and
+takes over from the replica there. None of the attempts was kept.
+
+Gate loop out of range at fs, 0.55 V, 70 C
+------------------------------------------
+
+The same skew runs the other way at fs: vb sits at 378 mV, the saturation
+margin reads -48 mV at ib scale 1 and -85 mV at 0.35, and dc_gain_db 39.6 dB at
+ib scale 0.35 (extracted). The trim bench at fs selects code 10 (169.3 Hz at
+mid code) and the trimmed cutoff spans 138.2 Hz to 180.1 Hz. No attempt has
+been made on this corner yet.
+
+Divider shelf at 70 C
+---------------------
+
+At 70 C each pseudo-resistor chain conducts about 1 nS, so below about 60 Hz
+the divider's weights are those of its chains, while above they are those of
+its capacitors, and the bulk node's capacitance to vss has no conductance to
+match it. On the ota bench at ff_hot (extracted, before the compact wells) the
+heavy input's gain at 150 Hz was 0.894 to 0.897 of its gain at 10 Hz and its
+phase 1.9 degrees behind. A chain of cut-off pairs from bp to bn, sized by the
+ratio of the bulk node's capacitance to the divider's, removes it: with 48
+fingers a device the shelf read 0.979 to 0.982, with 60 fingers 0.998 to 1.0005
+and the lag under 0.12 degrees. The 60-finger chain took thd_hot_low_supply
+from 0.83 % to 1.23 %, though. Schematic runs with linear resistors of 10.3 GOhm
+and 2.57 GOhm across bp and bn gave 1.09 % and 1.46 % against 0.96 % without,
+so the shunt itself is the cause and not the chain's curvature: with the light
+inputs still, the heavy input's two chains and the light inputs' two chains
+see equal and opposite halves of the swing and their curvature cancels, and a
+conductance from the bulk node to ground breaks that balance. No chain was
+kept, and divider_shelf and divider_lag stay missed at ff_hot.
