@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LADDER_ARGS := --g1 31.4e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 1.05e-12 --cout 1.25e-12 --gout 0.249e-9 0.256e-9 0.128e-9 --port 0.308e-12 0.184e-12
+LADDER_ARGS := --g1 33.7e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 1.05e-12 --cout 1.25e-12 --gout 0.249e-9 0.256e-9 0.126e-9 --port 0.308e-12 0.184e-12
 
 .PHONY: sim test pytest signoff ladder review layout
 
@@ -41,7 +41,9 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-# cp, cout and gout come from the ota bench at tt; g1 is the ota bench's gm1 scaled by the bias ratio of ota1 (1.06), which keeps the drawn c1 positive; rerun after an ota change
+# cp (bulk_pf less the four units), cout, gout and the ports' capacitance come from the ota bench at tt
+# with the drawn wells, gout taken at each ota's current at mid code; g1 is ota1's gm at its current
+# (1.26 Idac), which the ac bench confirmed by the cutoff at mid code; rerun after an ota change
 ladder:
 	$(PYTHON) -m yamfilt.ladder $(LADDER_ARGS) --write cells/ladder.sp
 

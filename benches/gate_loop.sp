@@ -19,6 +19,11 @@ von outn vcm dc 0
 xdut in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota
 xwells in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota_wells
 
+* newton iteration on the lone ota needs more than the configuration's 2000 steps
+* at ib scale 0.35 with the well diodes on the bulk nodes, where gmin and source
+* stepping fail
+.option itl1=10000
+
 * disturbance current into the gate node, which the netlist joins to the ota's own vb
 * by its flattened name, so that the loop stays closed on the extracted layout too
 idist 0 xdut.vb dc 0 ac 0 pwl(0 0 50u 0 51u 1p)

@@ -22,6 +22,11 @@ ibulk 0 bp dc 0 ac 0
 xdut in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota
 xwells in1p in1n in2p in2n in3p in3n outp outn bp bn cm cm vcm ib vdd 0 ota_wells
 
+* newton iteration on the lone ota needs more than the configuration's 2000 steps
+* at ib scale 0.35 with the well diodes on the bulk nodes, where gmin and source
+* stepping fail
+.option itl1=10000
+
 .control
 * reference proportional to absolute temperature, set here rather than by a
 * b-source, whose temper term keeps newton iteration from converging at ss_cold

@@ -162,7 +162,7 @@ xout1_0 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=63 l=4 as=18.27 ad=18.27 ps=126
 xout1_1 ib1 g2 vss vss sky130_fd_pr__nfet_01v8 w=63 l=4 as=18.27 ad=18.27 ps=126.58 pd=126.58 $ as xout1_0
 xout2_0 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=64.9 l=4 as=18.82 ad=18.82 ps=130.38 pd=130.38 $ ib2/ib1 = 1.03 from the ladder synthesis
 xout2_1 ib2 g2 vss vss sky130_fd_pr__nfet_01v8 w=64.9 l=4 as=18.82 ad=18.82 ps=130.38 pd=130.38 $ ib2/ib1 = 1.03 from the ladder synthesis
-xout3 ib3 g2 vss vss sky130_fd_pr__nfet_01v8 w=63.5 l=4 as=18.42 ad=18.42 ps=127.58 pd=127.58 $ ib3/ib1 = 0.507 from the ladder synthesis
+xout3 ib3 g2 vss vss sky130_fd_pr__nfet_01v8 w=62.7 l=4 as=18.18 ad=18.18 ps=125.98 pd=125.98 $ ib3/ib1 = 0.4996 from the ladder synthesis
 
 * reference drain held at s
 * The comparators have no tail, so they work with their inputs near either

@@ -870,8 +870,11 @@ scale 0.35 found no operating point: Newton iteration, gmin stepping and source
 stepping all failed, both with the wells as drawn and with the compact wells.
 A linear capacitor in place of the diodes, or a diode with its area term alone,
 converged, and so did the full diodes once Newton iteration was allowed 10,000
-iterations before gmin stepping (itl1, 2,000 before), which both configurations
-now set. KLU, finer gmin stepping and more source steps did not help.
+iterations before gmin stepping (itl1, 2,000 in the configurations). KLU, finer
+gmin stepping and more source steps did not help. Set in both configurations,
+the larger limit made the filter benches three times slower, since their
+operating points go on to gmin stepping after Newton iteration fails anyway, so
+only the ota and gate loop decks set it.
 
 Chain stacks against the tap rule
 ---------------------------------
