@@ -20,32 +20,46 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 472f796, the run that the pending list was written from. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept) with the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 17 at tt, 18 at ss_cold, 15 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 541709e, the run that the pending list was written from (SIGNOFF OPEN once the pending rows that it found met were removed). The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
 | figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
 | --- | --- | --- | --- | --- | --- |
-| lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.15 dB | -0.15 dB | -1.07 dB | extracted |
-| highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.37 dB (missed) | 1.71 dB (missed) | 0.33 dB | extracted |
-| 10 Hz gain less 450 Hz gain | at least 30 dB | 36.1 dB | 36.7 dB | 34.8 dB | extracted |
-| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 192 uV (stretch missed) | 175 uV | 187 uV | extracted |
-| THD at 500 mVpp out, 10 Hz | at most 1 % | 0.13 % | 0.18 % | 0.26 % (0.83 % at 0.55 V) | extracted |
-| CMFB phase margin, ota1 to ota3 | at least 45 degrees | 114, 77, 119 | 114, 76, 119 | 117, 79, 119 | extracted |
-| output common mode at 21 ms | within 20 mV | -1.9 mV | -10.4 mV | 8.0 mV | extracted |
-| mid-rail less vdd/2 | within 10 mV (own row) | 0.0 mV | 0.1 mV | 0.0 mV | extracted |
-| power | at most 0.45 uW | 0.354 uW | | | extracted |
-| two-tone 10 Hz gain | -1.5 dB to 0.5 dB | -0.15 dB | -0.16 dB | -1.06 dB | extracted |
-| two-tone 450 Hz rejection | at least 30 dB | 36.0 dB | 36.5 dB | 34.8 dB | extracted |
-| trim code (cutoff at mid code, 0.6 V, 27 C) | 0 to 31 | 17 (147.9 Hz) | 18 (144.6 Hz) | 15 (151.5 Hz) | extracted |
-| trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 138.1 to 161.8 Hz (missed) | 137.2 to 158.9 Hz (missed) | 136.8 to 163.5 Hz (missed) | extracted |
-| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.0 dB | | | extracted |
+| lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.21 dB | -0.19 dB | -1.14 dB | extracted |
+| highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.12 dB (missed) | 1.48 dB (missed) | -0.52 dB | extracted |
+| 10 Hz gain less 450 Hz gain | at least 30 dB | 35.3 dB | 36.2 dB | 34.0 dB | extracted |
+| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 179.7 uV | 164.8 uV | 176.1 uV | extracted |
+| THD at 500 mVpp out, 10 Hz | at most 1 % | 0.11 % | 0.18 % | 0.28 % (0.90 % at 0.55 V) | extracted |
+| CMFB phase margin, ota1 to ota3 | at least 45 degrees | 110, 76, 117 | 110, 75, 117 | 114, 78, 118 | extracted |
+| output common mode at 21 ms | within 20 mV | -1.9 mV | -10.5 mV | 8.5 mV | extracted |
+| mid-rail less vdd/2 | within 10 mV (own row) | 0.0 mV | 0.2 mV | 0.0 mV | extracted |
+| power | at most 0.45 uW | 0.349 uW | | | extracted |
+| two-tone 10 Hz gain | -1.5 dB to 0.5 dB | -0.15 dB | -0.16 dB | -1.12 dB | extracted |
+| two-tone 450 Hz rejection | at least 30 dB | 35.3 dB | 36.1 dB | 33.9 dB | extracted |
+| trim code (cutoff at mid code, 0.6 V, 27 C) | 0 to 31 | 16 (150.5 Hz) | 18 (145.0 Hz) | 14 (156.7 Hz) | extracted |
+| trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 138.3 to 160.2 Hz (missed) | 137.9 to 158.8 Hz (missed) | 139.2 to 161.8 Hz (missed) | extracted |
+| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.7 dB | | | extracted |
 
-The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners. The passband peaks near 120 Hz by 1.4 dB to 1.7 dB, because the OTAs' mirrors put about 2.4 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. The bias cell gives ota1 1.26 times the DAC current, so that mid code falls near 150 Hz on the extracted OTA, and the trim codes sit at 15 to 18 at the corners and 15 to 19 over the mismatch seeds. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.24 dB to -0.15 dB, the highest 0.58 dB to 1.90 dB, and the output common mode -23.8 mV to +15.6 mV. Over 20 seeds the trimmed cutoff spans 135.8 Hz to 163.0 Hz, from the same drift. On the extracted OTA the project's divider_dc_gain row reads 1.12 at tt with ib scale 0.35, against 1.05, from the capacitance of the bulk nodes and the pseudo-resistors' inner nodes to vss; a compensating shunt meets it but costs THD at ff_hot and 0.55 V. The failure notes in doc/failures.rst give the three attempts on each missed row and their causes, and signoff/pending lists every open row.
+The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 and 1.25, same run):
+
+| figure | limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| well junction on the bulk node beyond the extracted area term | at most 1 pF | 0.057 pF | 0.093 pF | 0.020 pF |
+| well junction on the worst divider input port | at most 0.5 pF | 0.022 pF | 0.032 pF | 0.013 pF |
+| bulk nodes less vcm | within 10 mV | -0.7 to 0.3 mV | 2.9 to 9.5 mV | -1.9 to -1.7 mV |
+| divider at 150 Hz over 10 Hz | 0.98 to 1.02 | 0.998 | 1.000 | 0.953 to 0.956 (missed) |
+| divider phase at 150 Hz less 10 Hz | within 1 degree | 0.11 to 0.20 | -0.01 to 0.01 | -0.94 to -0.89 |
+| divider near DC over 10 Hz | 0.75 to 1.05 | 1.026 to 1.051 (missed at 0.35) | 0.827 to 0.977 | 1.001 |
+| gate loop phase margin | at least 45 degrees | 78.9 to 79.7 | 78.9 to 79.6 | 79.6 to 80.2 |
+| gate loop overshoot | at most 23 % | 0 % | 0 % | 0.03 % at most |
+| gm1 at 10 Hz, ib scale 1 (phase at 150 Hz) | | 26.9 nS (-2.9 degrees) | 27.8 nS (-2.9 degrees) | 27.9 nS (-4.1 degrees) |
+
+The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners. The passband peaks near 120 Hz by 1.1 dB to 1.5 dB, because the OTAs' mirrors put about 3 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. The ladder was synthesised for the OTA's loads with its drawn wells, and the bias cell gives ota1 1.26 times the DAC current, so that mid code falls at 150.5 Hz at tt; the trim codes sit at 14 to 18 at the corners and 15 to 17 over the mismatch seeds. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.32 dB to -0.17 dB, the highest 0.61 dB to 1.68 dB, and the output common mode -16.3 mV to +8.8 mV. Over 20 seeds the trimmed cutoff spans 136.4 Hz to 161.5 Hz, from the same drift. At ff_hot the pseudo-resistors conduct enough that the divider leaves a 4.5 % shelf between 10 Hz and 150 Hz; a shunt that removes it costs THD at 0.55 V. divider_dc_gain reads 1.051 at tt with ib scale 0.35. At sf, 0.55 V, 0 C the OTA leaves its range and the filter has no operating point, and at fs the trimmed cutoff spans 139.4 Hz to 172.7 Hz (crossings in doc/design_review.rst). The failure notes in doc/failures.rst give the three attempts on each missed row and their causes, and signoff/pending lists every open row.
 
 ![differential response at tt](doc/response_tt.png)
 
-The plot shows the ac bench at tt on the extracted OTA at its trim code against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py build/sim/ac/spec/ac/tt/bench` (which generates doc/response_tt.png) from the `make sim` run on commit 472f796, whose figures equal the sign-off run's.
+The plot shows the ac bench at tt on the extracted OTA at its trim code against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py build/signoff/yamfilt/spec/ac/tt/bench` (which generates doc/response_tt.png) from the sign-off run on commit 541709e, at code 16.
 
-The OTA is drawn by layout/ota.py (klayout.db), 384 um by 651 um (0.250 mm2, reported, not bound). signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner. `make layout` draws the OTA, extracts it with `signoff extract` and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), the netlist that both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
+The OTA is drawn by layout/ota.py (klayout.db), 383.5 um by 479.1 um (0.184 mm2, reported, not bound), with one compact n-well for each well net: the pseudo-resistor chains are folded stacks inside the wells of the bulk nodes and the divider input ports. signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner (SIGNOFF PASS on 541709e). `make layout` draws the OTA, writes the junctions that the extraction leaves out of its wells (edge capacitance and the leakage of area and edge, one ps2nw diode for each well net) into cells/ota_wells.sp, extracts it with `signoff extract`, and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), which also takes Magic's well area term out of each net's capacitance so that it is not counted twice; that netlist and the wells file are what both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
 
 ![drawn ota](doc/ota_layout.png)
 
@@ -66,9 +80,9 @@ The picture is made from build/gds/ota.gds by `klayout -zz -r layout/ota_png.py`
 
 | path | contents |
 | --- | --- |
-| cells/ | one subcircuit a file: ota, bias, midrail, the top level yamfilt, and cells/ladder.sp generated by `make ladder` |
-| benches/ | plain ngspice decks, one a figure group, sharing benches/fixture.sp |
-| layout/ | the OTA drawing script, its picture script and the script that merges the extracted fingers |
+| cells/ | one subcircuit a file: ota, bias, midrail, the top level yamfilt, cells/ladder.sp generated by `make ladder`, cells/ota_wells.sp (the junctions of the OTA's drawn wells) generated by `make layout`, and the well diode with its corner multipliers |
+| benches/ | plain ngspice decks, one a figure group, sharing benches/fixture.sp: the ota bench (gain, range, divider, wells), the gate loop, bias and mid-rail benches, and the filter benches (ac, noise, thd, tones, cmfb, power, startup, range) |
+| layout/ | the OTA drawing script (which also writes the wells file), its picture script and the script that merges the extracted fingers and takes Magic's well area term out |
 | yamfilt/ | Python: measure (figures from wrdata files), ladder (synthesis), trim (the one-pass trim procedure), bench (a filter deck run at its corner's trim code) |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | the review table, the design failures and the bias and mid-rail notes |
@@ -81,7 +95,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | command | what it does |
 | --- | --- |
 | `make sim` | simulates the filter at the typical corner, the ac, noise, thd and power benches side by side, and prints its main figures (2.7 minutes on 8 cores on the extracted OTA, measured on commit 472f796); it exits non-zero while a row at tt is missed. The two-tone function rows run in `make test` |
-| `make layout` | draws the OTA into build/gds/ota.gds, extracts it and writes the merged netlist build/reduced/ota.spice |
+| `make layout` | draws the OTA into build/gds/ota.gds, writes cells/ota_wells.sp from its well boxes, extracts it and writes the merged netlist build/reduced/ota.spice; `make sim` and `make test` run it first |
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ladder` | regenerates cells/ladder.sp from the ota bench's figures |
 | `make review` | runs the ota bench at ss_cold and ff_hot |

@@ -8,7 +8,7 @@ The output currents must follow the PTAT reference within 1 % over supply and te
 
 The reference current flows through an always-on switch into a bank of 31/0.6 LSB units (xref, xrefodd, xrefsw). The fixed branch of 0.7 Iref and the five binary bits are banks of the same unit, each reaching the summing node s through a switch driven from its trim pin, and every switch is 1 um wide for each unit it carries. Every DAC transistor is the same 7/2 um nfet_01v8, because the kit's narrow-width terms make single devices of different widths disagree in a way that changes between process corners. Idac, the sum, is Iref (0.7 + 0.6 code/31).
 
-The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, and ib1 is 1.26 Idac, so s sits about n UT ln 1.26 (8 mV at 27 C) above the voltage of the ib pins; the drift rows below include that difference. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 67.4 um device for ib3.
+The summing load at s is a copy of the ib load of the OTA, four self-cascode units of pfet_01v8_lvt (57.6/8 um over 19.2/8 um). It carries Idac, and ib1 is 1.26 Idac, so s sits about n UT ln 1.26 (8 mV at 27 C) above the voltage of the ib pins; the drift rows below include that difference. Two more units of the same load copy Idac/2 into node m, where the output mirror xmirror sinks it. The outputs are copies of xmirror: two 63 um devices for ib1 (1.26 Idac), two devices 1.03 times as wide for ib2, and one 62.7 um device for ib3.
 
 Two feedback loops hold the drains:
 
@@ -17,15 +17,15 @@ Two feedback loops hold the drains:
 | reference | iref with s | g1, gate of the reference and the DAC | the reference drain at the DAC drains |
 | mirror | m with s | g2, gate of the output mirror | the mirror drain at the ib pins' level |
 
-Each comparator is a tailless pair of pfet_01v8_lvt inputs with an nfet_01v8 mirror, so it works with its inputs anywhere from the pins' lowest level at ss, 0 C to near vdd. Its output is anchored by a weak diode (two 1/20 um devices in series) so that Newton iteration finds the operating point at every corner and code, and a thick-oxide kick device (nfet_g5v0d10v5) turns its output on when the loop's input rises with the output off, which removes the state in which the bias could rest with no current. Miller capacitors across the reference bank (xca) and the output mirror (xcc) set the loops' bandwidth. ib2 and ib3 reach their pins at other voltages than ib1. ib2 carries nearly ib1's current, so its pin sits close to ib1's, while ib3's smaller current puts its pin higher, which leaves ib3 0.6 % high at ss, 0 C (drift3_pct below).
+Each comparator is a tailless pair of pfet_01v8_lvt inputs with an nfet_01v8 mirror, so it works with its inputs anywhere from the pins' lowest level at ss, 0 C to near vdd. Its output is anchored by a weak diode (two 1/20 um devices in series) so that Newton iteration finds the operating point at every corner and code, and a thick-oxide kick device (nfet_g5v0d10v5) turns its output on when the loop's input rises with the output off, which removes the state in which the bias could rest with no current. Miller capacitors across the reference bank (xca) and the output mirror (xcc) set the loops' bandwidth. ib2 and ib3 reach their pins at other voltages than ib1. ib2 carries nearly ib1's current, so its pin sits close to ib1's, while ib3's smaller current puts its pin higher, which leaves ib3/ib1 0.6 % high at ss, 0 C (ib3_ratio below) and ib3's drift at +0.41 % there (drift3_pct).
 
-The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538. ib1 is 1.26 Idac, which puts the cutoff at mid code near 150 Hz at tt on the extracted OTA (147.9 Hz, sign-off run on 472f796); at 1.06 Idac (ota1 at the synthesis' g1 of 30 nS on the schematic OTA) the extracted OTA gave 126 Hz at mid code and trim codes of 25 to 28. Each is the width of its output devices against the 50 um mirror unit. The summing load and the copy units must be kept equal to the ib load of the OTA, because s replaces the ib pins' voltage for the mirror loop.
+The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.4996 (0.538 before the ladder was synthesised again for the drawn wells). ib1 is 1.26 Idac, which puts the cutoff at mid code near 150 Hz at tt on the extracted OTA (150.5 Hz, sign-off run on 541709e, extracted OTA with its drawn wells); at 1.06 Idac (ota1 at the synthesis' g1 of 30 nS on the schematic OTA) the extracted OTA gave 126 Hz at mid code and trim codes of 25 to 28. Each is the width of its output devices against the 50 um mirror unit. The summing load and the copy units must be kept equal to the ib load of the OTA, because s replaces the ib pins' voltage for the mirror loop.
 
 | port | direction | description |
 | --- | --- | --- |
 | iref | input | 20 nA PTAT reference, sunk by the cell; sits at the ib pins' level |
 | trim4 .. trim0 | input | static code at vdd or vss level, 16 is mid code |
-| ib1, ib2, ib3 | output, sink | 1.26, 1.298 and 0.674 Idac, drains of the output devices |
+| ib1, ib2, ib3 | output, sink | 1.26, 1.298 and 0.627 Idac, drains of the output devices |
 | vdd, vss | supply | 0.55 V to 0.65 V |
 
 | device | type | W/L (um) | count | reason |
@@ -39,7 +39,7 @@ The ratios come from the ladder synthesis: ib2/ib1 is 1.03 and ib3/ib1 is 0.538.
 | xmirror | nfet_01v8 | 50/4 | 1 | output mirror unit, wide enough for small narrow-width terms |
 | xout1_0..1 | nfet_01v8 | 63/4 | 2 | ib1 = 1.26 Idac |
 | xout2_0..1 | nfet_01v8 | 64.9/4 | 2 | ib2/ib1 = 1.03 |
-| xout3 | nfet_01v8 | 67.4/4 | 1 | ib3/ib1 = 0.538 |
+| xout3 | nfet_01v8 | 62.7/4 | 1 | ib3/ib1 = 0.4996 |
 | xami, xadi | pfet_01v8_lvt | 1/12, 1.04/12 | 2 | reference comparator, xadi wider to cancel its anchor current |
 | xcmi, xcdi | pfet_01v8_lvt | 2/12 | 2 | mirror comparator |
 | xan1, xan2, xcn1, xcn2 | nfet_01v8 | 8/2 | 4 | comparator mirrors, strong enough that the inputs stay in control if the pins collapse |
@@ -67,27 +67,27 @@ The 0.6 V, 27 C points are set inside the deck by alterparam and reset, followed
 
 ### Results
 
-`signoff sim signoff/yamfilt.toml bias --corner CORNER --samples 0`, with CORNER tt, ss_cold and ff_hot, on commit 472f796 (ib1 at 1.26 Idac). At ss_cold the larger output currents leave the ib pins 4.1 UT at code 31 (4.4 UT at 1.06 Idac), and the DAC law and drift there grow from -0.23 % and -0.13 % to -0.54 % and -0.40 %:
+The bias bench of the sign-off run (`signoff run signoff/yamfilt.toml`) on commit 541709e, at tt, ss_cold and ff_hot (ib1 at 1.26 Idac, ib3 at 0.4996 ib1). At ss_cold the larger output currents leave the ib pins 4.1 UT at code 31 (4.4 UT at 1.06 Idac), and the DAC law and drift there grow from -0.23 % and -0.13 % to -0.54 % and -0.40 %:
 
 | figure | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) |
 | --- | --- | --- | --- |
 | supply_na | 32.4 | 29.3 | 37.3 |
 | ib1_na | 25.41 | 23.06 | 29.04 |
 | ib2_ratio | 1.0301 | 1.0297 | 1.0300 |
-| ib3_ratio | 0.5372 | 0.5406 | 0.5368 |
+| ib3_ratio | 0.4999 | 0.5031 | 0.4995 |
 | switch_leak_lsb | 0.003 | 0.0003 | 0.054 |
 | switch_drop_mv | 51.8 | 3.3 | 174 |
 | headroom_ut | 9.4 | 4.1 | 11.4 |
 | dac_error_pct | -0.16 | -0.54 | -0.22 |
 | drift_pct | 0.000 | -0.40 | +0.07 |
 | drift2_pct | 0.000 | -0.46 | +0.07 |
-| drift3_pct | 0.000 | +0.36 | -0.07 |
+| drift3_pct | 0.000 | +0.41 | -0.07 |
 | startup_error_pct | 0.000 | 0.000 | 0.000 |
-| step_overshoot_pct | 24.9 | 17.9 | 18.5 |
+| step_overshoot_pct | 24.8 | 17.8 | 18.5 |
 
 The switches are in triode only at ss, 0 C, 0.55 V. Elsewhere the low pins leave them too little gate drive and they work as cascodes, which is why switch_drop_mv is large there; the reference switch has the same current density and drop, so the DAC stays matched. The drift at tt is zero by definition.
 
-The crossings below were run before the output widths moved from the ratios 1.00, 1.03 and 0.422 to 1.06, 1.092 and 0.570 of Idac, and then to 1.26, 1.298 and 0.674; the loops and the DAC are the same. Crossings, from `signoff sim signoff/yamfilt.toml bias --corner ss_cold --at temp=70 --samples 0`, `... --corner ff_hot --at vdd=0.55 --at temp=0 ...`, `... --corner tt --at vdd=0.55,0.65 ...` and `... --corner ss_cold --at vdd=0.65 ...`:
+The crossings below were run before the output widths moved from the ratios 1.00, 1.03 and 0.422 to 1.06, 1.092 and 0.570 of Idac, then to 1.26, 1.298 and 0.674, and then to 1.26, 1.298 and 0.627; the loops and the DAC are the same. Crossings, from `signoff sim signoff/yamfilt.toml bias --corner ss_cold --at temp=70 --samples 0`, `... --corner ff_hot --at vdd=0.55 --at temp=0 ...`, `... --corner tt --at vdd=0.55,0.65 ...` and `... --corner ss_cold --at vdd=0.65 ...`:
 
 | figure | ss, 0.55 V, 70 C | ff, 0.55 V, 0 C | tt, 0.55 V | tt, 0.65 V | ss, 0.65 V, 0 C |
 | --- | --- | --- | --- | --- | --- |
@@ -111,19 +111,19 @@ The midrail cell is a stack of two equal diode-connected pfet_01v8_lvt devices f
 | xupper | pfet_01v8_lvt | 20/20 | holds the OTAs' well junctions at ss, 70 C |
 | xlower | pfet_01v8_lvt | 20/20 | equal to xupper, 400 um2 for matching |
 
-benches/midrail.sp loads vcm with a sky130_fd_pr__model__parasitic__diode_ps2nw of an estimated 2200 um2 and 1000 um for the wells, and with the p+ junctions of 3 x 714 fingers of 0.55/0.15 um pfet_01v8, channels off, 50 mV forward and then 50 mV reverse. vcm_error_mv is the larger of the two offsets of vcm from vdd/2. settle_error_mv is the same offset, with the junctions forward, 21 ms into a transient from 0 V with uic and a 1 ms supply ramp.
+benches/midrail.sp loads vcm with the vcm wells of three OTAs as drawn (the ps2nw diodes of cells/ota_wells.sp, generated by layout/ota.py), the mid-rail's own lower well (a ps2nw diode of an estimated 500 um2 and 90 um, as in cells/yamfilt.sp), and with the p+ junctions of 3 x 714 fingers of 0.55/0.15 um pfet_01v8, channels off, 50 mV forward and then 50 mV reverse. vcm_error_mv is the larger of the two offsets of vcm from vdd/2. settle_error_mv is the same offset, with the junctions forward, 21 ms into a transient from 0 V with uic and a 1 ms supply ramp.
 
-`signoff sim signoff/yamfilt.toml midrail --corner tt,ss_cold,ff_hot --samples 0`:
+The midrail bench of the sign-off run (`signoff run signoff/yamfilt.toml`) on commit 541709e:
 
 | figure | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) |
 | --- | --- | --- | --- |
 | supply_na | 2.81 | 0.036 | 92.5 |
-| vcm_error_mv | 0.04 | 0.07 | 0.17 |
-| settle_error_mv | 0.04 | 0.07 | 0.17 |
+| vcm_error_mv | 0.05 | 0.09 | 0.21 |
+| settle_error_mv | 0.05 | 0.09 | 0.21 |
 
-Over ten mismatch seeds at tt (`signoff sim signoff/yamfilt.toml midrail --corner tt --samples 10`), vcm_error_mv spans -0.67 mV to +0.72 mV with a standard deviation of 0.43 mV.
+Over the ten mismatch seeds at tt of the same run, vcm_error_mv spans -0.67 mV to +0.73 mV.
 
-Crossings, with the same commands as for the bias:
+Crossings, with the same commands as for the bias, run before the OTA's wells were drawn compact (wells estimated as 2200 um2 and 1000 um):
 
 | figure | ss, 0.55 V, 70 C | ff, 0.55 V, 0 C | tt, 0.55 V | tt, 0.65 V |
 | --- | --- | --- | --- | --- |
