@@ -269,7 +269,9 @@ scale 1 unless another bench is named.
      - serious
      - ``make sim`` depends on ``make layout``.
      - ``make sim`` in a fresh clone
-     - Closed: see the README for the run.
+     - Closed: in a fresh clone of a48f5fe, ``make sim`` drew and extracted
+       the OTA and printed the ac, noise, thd and power figures of tt in 3.8
+       minutes (exit 2, since passband_high is missed at tt).
    * - I1
      - Rows judged at mid code: at a fast corner a part with 27 dB after trim
        could pass the 30 dB row, and the trimmed passband above 87 Hz was never

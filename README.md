@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 | command | what it does |
 | --- | --- |
-| `make sim` | simulates the filter at the typical corner, the ac, noise, thd and power benches side by side, and prints its main figures (2.7 minutes on 8 cores on the extracted OTA, measured on commit 472f796); it exits non-zero while a row at tt is missed. The two-tone function rows run in `make test` |
+| `make sim` | draws and extracts the OTA (`make layout`), then simulates the filter at the typical corner, the ac, noise, thd and power benches side by side, and prints their main figures (3.8 minutes on 8 cores in a fresh clone of commit a48f5fe, layout included); it exits non-zero while a row at tt is missed, as passband_high is. The two-tone function rows run in `make test` |
 | `make layout` | draws the OTA into build/gds/ota.gds, writes cells/ota_wells.sp from its well boxes, extracts it and writes the merged netlist build/reduced/ota.spice; `make sim` and `make test` run it first |
 | `make test` | runs pytest and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ladder` | regenerates cells/ladder.sp from the ota bench's figures |
