@@ -774,10 +774,13 @@ def parser():
     return parser
 
 
+def loads_from_options(options):
+    return Loads(cu=options.cu, cp=options.cp, cout=options.cout, gout=tuple(options.gout),
+                 source_resistance=options.source_resistance, load=options.load, port=tuple(options.port))
+
+
 def from_options(options):
-    loads = Loads(cu=options.cu, cp=options.cp, cout=options.cout, gout=tuple(options.gout),
-                  source_resistance=options.source_resistance, load=options.load, port=tuple(options.port))
-    return synthesize(options.g1, loads, options.g2_ratio, options.wiring)
+    return synthesize(options.g1, loads_from_options(options), options.g2_ratio, options.wiring)
 
 
 def main(argv=None):
@@ -785,8 +788,7 @@ def main(argv=None):
     options = parser().parse_args(argv)
 
     if options.enumerate:
-        loads = Loads(cu=options.cu, cp=options.cp, cout=options.cout, gout=tuple(options.gout),
-                      source_resistance=options.source_resistance, load=options.load, port=tuple(options.port))
+        loads = loads_from_options(options)
         print("\n".join(solution_table(enumerate_solutions(), options.g1, loads, options.g2_ratio)))
         print()
 
