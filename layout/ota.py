@@ -644,7 +644,8 @@ def wells_netlist(table):
              f".subckt ota_wells {' '.join(PORTS)}"]
     for net in nets:
         area, perimeter = table[net]
-        lines.append(f"dw{net} vss {net} sky130_fd_pr__model__parasitic__diode_ps2nw area={area:.6g} pj={perimeter:.6g}")
+        lines.append(f"dw{net} vss {net} sky130_fd_pr__model__parasitic__diode_ps2nw area={area:.6g} pj={perimeter:.6g}"
+                     f" $ the merged n-wells of {net} as drawn")
     return "\n".join(lines + [".ends ota_wells"]) + "\n"
 
 

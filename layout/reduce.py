@@ -64,7 +64,7 @@ def well_areas(text):
     """Drawn n-well area (um2) of each net, from the ps2nw diodes of the generated wells file."""
     areas = {}
     for line in text.splitlines():
-        fields = line.split()
+        fields = line.split("$")[0].split()
         if not fields or fields[0][0] not in "Dd":
             continue
         if len(fields) < 5 or fields[1] != "vss" or "ps2nw" not in fields[3]:

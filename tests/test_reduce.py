@@ -107,3 +107,8 @@ def test_net_with_less_than_its_area_term_is_reported():
 def test_well_net_without_extracted_capacitance_fails():
     with pytest.raises(ValueError):
         reduce.remove_well_area(["Cw0 a b 1f", ".ends ota"], {"a": 100.0})
+
+
+def test_comment_beside_a_diode_is_not_read_as_a_size():
+    line = "dwa vss a sky130_fd_pr__model__parasitic__diode_ps2nw area=100 pj=40 $ the merged n-wells of a as drawn\n"
+    assert reduce.well_areas(line) == {"a": pytest.approx(100)}
