@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work began, the first landing was reviewed
 again (R12 to R22), a second reading of the plan gave two more cases (I1 and
-I2), and the corners' landing was reviewed (R23 to R31). The table keeps every finding, the fix that was taken, the run that covers
-it and its status. Figures are schematic ngspice runs of the ota bench
-(``signoff sim signoff/yamfilt.toml ota --corner CORNER --samples 0``) at ib
-scale 1 unless another bench is named.
+I2), and the corners' landing was reviewed (R23 to R31). The table keeps every
+finding, the fix that was taken, the run that covers it and its status. Figures
+are schematic ngspice runs of the ota bench (``signoff sim signoff/yamfilt.toml
+ota --corner CORNER --samples 0``) at ib scale 1 unless another bench is named
+or a status says extracted; the sign-off run on 541709e and the crossings on
+541709e simulate the extracted OTA with the junctions of its drawn wells, and
+the bias cell and the mid-rail as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +40,7 @@ scale 1 unless another bench is named.
      - divider_dc_gain at every corner and ib scale
      - Met on the schematic: 0.81 at ss_cold, 0.98 at tt, 1.00 at ff_hot (ib
        scale 1). On the extracted OTA with its drawn wells the row reads 1.051
-       at tt with ib scale 0.35 (sign-off run on 541709e; missed, three
+       at tt with ib scale 0.35 (sign-off run onì1709e, extracted; missed, three
        attempts in the failure notes, listed).
    * - R3
      - Junction leakage takes over the bulk node at 70 C.
@@ -45,7 +48,7 @@ scale 1 unless another bench is named.
      - Pseudo-resistors of four anti-parallel pairs of 88 fingers, degeneration
        well moved to vcm, rows junction_share and source_well_bias.
      - junction_share, source_well_bias
-     - Met (sign-off run on 541709e): junction share 0.26 at ss_cold with ib
+     - Met (sign-off run onì1709e, extracted): junction share 0.26 at ss_cold with ib
        scale 1.25, 0.005 at ff_hot.
    * - R4
      - The trimmed cutoff drifts with the source-to-well bias.
@@ -110,14 +113,14 @@ scale 1 unless another bench is named.
      - fatal
      - Headroom designed at both extremes, saturation_margin row.
      - saturation_margin at every corner, ib scale 1 and 1.25
-     - Met (sign-off run on 541709e): 3.8 mV at ss_cold, 8.0 mV at ff_hot.
+     - Met (sign-off run onì1709e, extracted): 3.8 mV at ss_cold, 8.0 mV at ff_hot.
        At ib scale 0.35 and ff_hot the pMOS diodes sit 41 mV short, at 0.44
        (ota3 at code 0) 31 mV short and at 0.61 (ota3 at its trimmed code 14)
        15.9 mV short; ota2 at its trimmed code at ss_cold (ib scale 1.35) has
        99.8 mV of source-to-well bias and 9.96 mV of bulk offset (ota bench,
        ``--at ib_scale=0.44,0.61`` at ff_hot and ``1.35,1.67`` at ss_cold, on
-       541709e). Listed, with three attempts and the analysis in the failure
-       notes.
+       541709e, extracted). Listed, with three attempts and the analysis in
+       the failure notes.
    * - R13
      - Hot diodes fall under 2 UT.
      - serious
@@ -129,8 +132,7 @@ scale 1 unless another bench is named.
      - serious
      - Divider ratio at 1 Hz against 10 Hz, row divider_flat.
      - divider_flat
-     - Met: 1.0006 to 1.018 at every corner and ib scale (sign-off run on
-       541709e).
+     - Met: 1.0006 to 1.018 at every corner and ib scale (sign-off run onì1709e, extracted).
    * - R15
      - The OTA gain is 29 dB.
      - serious
@@ -200,7 +202,7 @@ scale 1 unless another bench is named.
        loads that remain.
      - bulk_junction, port_junction and bulk_offset at every corner, every
        filter row
-     - The wells and the ladder are in (sign-off run on 541709e):
+     - The wells and the ladder are in (sign-off run onì1709e, extracted):
        bulk_junction 0.020 pF to 0.093 pF, port_junction 0.013 pF to
        0.032 pF, bulk_offset -1.9 mV to 9.5 mV; mid-code cutoff 150.5 Hz at
        tt and trim codes 14 to 18. passband_high and the trimmed-cutoff rows
@@ -212,7 +214,7 @@ scale 1 unless another bench is named.
      - benches/gate_loop.sp steps a 1 % current into vb and reads the loop's
        phase margin from the same injection.
      - gate_loop_step and gate_loop_margin at every corner and ib scale
-     - Met (sign-off run on 541709e): overshoot 0.03 % at most, phase margin
+     - Met (sign-off run onì1709e, extracted): overshoot 0.03 % at most, phase margin
        78.9 to 80.2 degrees.
    * - R25
      - The OTA leaves its range at sf, 0.55 V, 0 C.
@@ -220,14 +222,14 @@ scale 1 unless another bench is named.
      - None kept: three resizings of the gate loop each lifted sf by breaking
        ss_cold (failure notes, "Gate loop out of range at sf, 0.55 V, 0 C").
      - ota bench, trim and ac at (sf, 0.55 V, 0 C), crossings below
-     - Open (crossings below, on 541709e): saturation margin -67 mV, no
+     - Open (crossings below, on 541709e, extracted): saturation margin -67 mV, no
        operating point for the trim and ac benches. On signoff/pending.
    * - R26
      - The trimmed cutoff drifts more at fs.
      - serious
      - None yet; the drift's redesign follows the model.
      - trim at (fs, 0.55 V, 70 C), crossings below
-     - Open (crossings below, on 541709e): trimmed at code 14, 139.4 Hz to
+     - Open (crossings below, on 541709e, extracted): trimmed at code 14, 139.4 Hz to
        172.7 Hz. On signoff/pending.
    * - R27
      - The OTAs' phase moves the cutoff and fills the notch.
@@ -235,7 +237,7 @@ scale 1 unless another bench is named.
      - The ota bench prints gm1 at 150 Hz (gm1_150hz_ns) and its phase
        (gm1_phase_deg) for the model.
      - model_fc and the passband rows
-     - Printed at every corner (sign-off run on 541709e): -2.9 degrees at tt,
+     - Printed at every corner (sign-off run onì1709e, extracted): -2.9 degrees at tt,
        -4.1 degrees at ff_hot and -8.2 degrees at ff_hot with ib scale 0.35.
        The model and model_fc are not built; on signoff/pending.
    * - R28
@@ -255,7 +257,7 @@ scale 1 unless another bench is named.
      - divider_shelf and divider_lag at every corner and ib scale
      - divider_lag met, -0.94 degrees at worst (ff_hot, ib scale 0.35);
        divider_shelf 0.953 to 0.956 at ff_hot, met at tt and ss_cold (sign-off
-       run on 541709e). On signoff/pending.
+       run onì1709e, extracted). On signoff/pending.
    * - R30
      - Well-diode corner multipliers pinned at 1.
      - minor

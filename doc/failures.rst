@@ -861,12 +861,12 @@ at ib scale 1 (25.3 nS), divider_ratio 1.43 and no operating point at ib scale
 cutoff of 128.5 Hz and +1.82 dB of passband peak. The edges of the strips are
 almost all of it (0.58 fF/um against 0.09 fF/um2). The fix is compact wells, one
 for each well net, and a ladder synthesised for the loads that remain. With
-both (sign-off run on 541709e) bulk_pf reads 10.9 pF and gm1 26.9 nS at tt, the
+both (sign-off run onì1709e, extracted) bulk_pf reads 10.9 pF and gm1 26.9 nS at tt, the
 junction beyond the area term is 0.057 pF on each bulk node, mid code gives
 150.5 Hz at tt and the corners trim to codes 14 to 18.
 
 Operating point at ib scale 0.35 with the well diodes
-----------------------------------------------------
+-----------------------------------------------------
 
 With the ps2nw diodes of the bulk nodes in the ota bench, its run at tt and ib
 scale 0.35 found no operating point: Newton iteration, gmin stepping and source
@@ -941,6 +941,6 @@ so the shunt itself is the cause and not the chain's curvature: with the light
 inputs still, the heavy input's two chains and the light inputs' two chains
 see equal and opposite halves of the swing and their curvature cancels, and a
 conductance from the bulk node to ground breaks that balance. No chain was
-kept. With the compact wells (sign-off run on 541709e) divider_lag is met at
+kept. With the compact wells (sign-off run onì1709e, extracted) divider_lag is met at
 every corner (-0.94 degrees at worst, ff_hot with ib scale 0.35) and
 divider_shelf reads 0.953 to 0.956 at ff_hot, where it stays missed.
