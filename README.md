@@ -100,7 +100,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make ladder` | regenerates cells/ladder.sp from the ota bench's figures |
 | `make review` | runs the ota bench at ss_cold and ff_hot |
 
-`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit 11ee2cc with an empty HOME took 17 minutes on an 8-core machine, passed 122 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with both planted faults caught, and its figures (spec/values.csv) are identical to those of the sign-off run on 541709e that the table above comes from. The filter benches on the extracted OTA are most of that time.
+`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit 772c94e with an empty HOME took 18 minutes on an 8-core machine, passed 123 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with both planted faults caught, and its figures (spec/values.csv) are identical to those of the sign-off run on 541709e that the table above comes from. The filter benches on the extracted OTA are most of that time.
 
 ## Packages
 
