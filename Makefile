@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LADDER_ARGS := --g1 33.7e-9 --g2-ratio 1.03 --cu 2.47e-12 --cp 1.05e-12 --cout 1.25e-12 --gout 0.249e-9 0.256e-9 0.126e-9 --port 0.308e-12 0.184e-12
 
-.PHONY: sim test pytest signoff ladder review layout
+.PHONY: sim test pytest signoff ladder review layout yield ecg plots
 
 # main figures of the filter at the typical corner, the benches side by side; the two-tone
 # transient (function rows) is the longest run and stays in make test
@@ -51,3 +51,20 @@ ladder:
 review:
 	signoff sim signoff/yamfilt.toml ota --corner ss_cold --samples 0
 	signoff sim signoff/yamfilt.toml ota --corner ff_hot --samples 0
+
+# trim yield from the model over 500 draws, the spread of the block figures from 20 mismatch samples
+# of the model bench at tt; writes doc/yield.txt
+yield: layout
+	signoff sim signoff/yamfilt.toml model --corner tt --samples 20 -j 4 --out build/yield/samples
+	$(PYTHON) -m yamfilt.trim_yield build/yield/samples/spec/model --draws 500 --seed 1 --out doc/yield.txt
+
+# a synthetic ECG with a 300 Hz interferer through the model at tt and its trimmed code; writes
+# doc/ecg.txt and doc/ecg.png, whose plot needs matplotlib in $(PYTHON)
+ecg: layout
+	signoff sim signoff/yamfilt.toml model --corner tt --samples 0 --out build/ecg
+	$(PYTHON) -m yamfilt.ecg build/ecg/spec/model/tt/blocks_trimmed.json --out doc/ecg.txt --plot doc/ecg.png
+
+# the datasheet's plots and table from the last sign-off run (build/signoff/yamfilt); needs matplotlib
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/yamfilt
+	$(PYTHON) doc/characteristics.py build/signoff/yamfilt doc/datasheet.md

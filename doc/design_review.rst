@@ -40,7 +40,7 @@ the bias cell and the mid-rail as schematics.
      - divider_dc_gain at every corner and ib scale
      - Met on the schematic: 0.81 at ss_cold, 0.98 at tt, 1.00 at ff_hot (ib
        scale 1). On the extracted OTA with its drawn wells the row reads 1.051
-       at tt with ib scale 0.35 (sign-off run onì1709e, extracted; missed, three
+       at tt with ib scale 0.35 (sign-off run on 541709e, extracted; missed, three
        attempts in the failure notes, listed).
    * - R3
      - Junction leakage takes over the bulk node at 70 C.
@@ -48,7 +48,7 @@ the bias cell and the mid-rail as schematics.
      - Pseudo-resistors of four anti-parallel pairs of 88 fingers, degeneration
        well moved to vcm, rows junction_share and source_well_bias.
      - junction_share, source_well_bias
-     - Met (sign-off run onì1709e, extracted): junction share 0.26 at ss_cold with ib
+     - Met (sign-off run on 541709e, extracted): junction share 0.26 at ss_cold with ib
        scale 1.25, 0.005 at ff_hot.
    * - R4
      - The trimmed cutoff drifts with the source-to-well bias.
@@ -113,7 +113,7 @@ the bias cell and the mid-rail as schematics.
      - fatal
      - Headroom designed at both extremes, saturation_margin row.
      - saturation_margin at every corner, ib scale 1 and 1.25
-     - Met (sign-off run onì1709e, extracted): 3.8 mV at ss_cold, 8.0 mV at ff_hot.
+     - Met (sign-off run on 541709e, extracted): 3.8 mV at ss_cold, 8.0 mV at ff_hot.
        At ib scale 0.35 and ff_hot the pMOS diodes sit 41 mV short, at 0.44
        (ota3 at code 0) 31 mV short and at 0.61 (ota3 at its trimmed code 14)
        15.9 mV short; ota2 at its trimmed code at ss_cold (ib scale 1.35) has
@@ -132,7 +132,7 @@ the bias cell and the mid-rail as schematics.
      - serious
      - Divider ratio at 1 Hz against 10 Hz, row divider_flat.
      - divider_flat
-     - Met: 1.0006 to 1.018 at every corner and ib scale (sign-off run onì1709e, extracted).
+     - Met: 1.0006 to 1.018 at every corner and ib scale (sign-off run on 541709e, extracted).
    * - R15
      - The OTA gain is 29 dB.
      - serious
@@ -202,7 +202,7 @@ the bias cell and the mid-rail as schematics.
        loads that remain.
      - bulk_junction, port_junction and bulk_offset at every corner, every
        filter row
-     - The wells and the ladder are in (sign-off run onì1709e, extracted):
+     - The wells and the ladder are in (sign-off run on 541709e, extracted):
        bulk_junction 0.020 pF to 0.093 pF, port_junction 0.013 pF to
        0.032 pF, bulk_offset -1.9 mV to 9.5 mV; mid-code cutoff 150.5 Hz at
        tt and trim codes 14 to 18. passband_high and the trimmed-cutoff rows
@@ -214,7 +214,7 @@ the bias cell and the mid-rail as schematics.
      - benches/gate_loop.sp steps a 1 % current into vb and reads the loop's
        phase margin from the same injection.
      - gate_loop_step and gate_loop_margin at every corner and ib scale
-     - Met (sign-off run onì1709e, extracted): overshoot 0.03 % at most, phase margin
+     - Met (sign-off run on 541709e, extracted): overshoot 0.03 % at most, phase margin
        78.9 to 80.2 degrees.
    * - R25
      - The OTA leaves its range at sf, 0.55 V, 0 C.
@@ -237,7 +237,7 @@ the bias cell and the mid-rail as schematics.
      - The ota bench prints gm1 at 150 Hz (gm1_150hz_ns) and its phase
        (gm1_phase_deg) for the model.
      - model_fc and the passband rows
-     - Printed at every corner (sign-off run onì1709e, extracted): -2.9 degrees at tt,
+     - Printed at every corner (sign-off run on 541709e, extracted): -2.9 degrees at tt,
        -4.1 degrees at ff_hot and -8.2 degrees at ff_hot with ib scale 0.35.
        The model and model_fc are not built; on signoff/pending.
    * - R28
@@ -257,7 +257,7 @@ the bias cell and the mid-rail as schematics.
      - divider_shelf and divider_lag at every corner and ib scale
      - divider_lag met, -0.94 degrees at worst (ff_hot, ib scale 0.35);
        divider_shelf 0.953 to 0.956 at ff_hot, met at tt and ss_cold (sign-off
-       run onì1709e, extracted). On signoff/pending.
+       run on 541709e, extracted). On signoff/pending.
    * - R30
      - Well-diode corner multipliers pinned at 1.
      - minor

@@ -234,17 +234,17 @@ def _add_capacitor(matrix, first, second, value, sign=1):
     matrix[second, first] -= sign * value
 
 
-def _reduced_matrices(ladder):
-    """Capacitance and conductance matrices on in, v1, vl, v3 in units of g1 and g1/w3.
+def _passive_matrices(ladder):
+    """Capacitance and output conductance matrices on in, v1, vl, v3 in units of g1/w3 and g1.
 
     The bulk nodes of the three dividers carry only capacitance, so they are
-    eliminated exactly: every bulk voltage is a fixed mix of the node voltages.
+    eliminated exactly: every bulk voltage is a fixed mix of the node voltages,
+    and each input's share of its OTA's bulk transconductance is its weight
+    times the unit-input gm (_transconductance_matrix).
     """
     unit = ladder.unit
     loads = ladder.loads
-    index = {name: k for k, name in enumerate(INPUT_NODES)}
     count = len(INPUT_NODES)
-    bulk = count + np.arange(3)
     capacitance = np.zeros((count + 3, count + 3))
     conductance = np.zeros((count, count))
 
@@ -259,46 +259,96 @@ def _reduced_matrices(ladder):
         conductance[k + 1, k + 1] += loads.gout[k] / ladder.g1
     for inputs in ladder.wiring:
         for weight, (node, _) in zip(WEIGHTS, inputs):
-            capacitance[index[node], index[node]] += loads.port[0 if weight == max(WEIGHTS) else 1] / unit
+            capacitance[_INDEX[node], _INDEX[node]] += loads.port[0 if weight == max(WEIGHTS) else 1] / unit
 
-    gains = np.array([ladder.g1, ladder.g2, ladder.g3]) / ladder.g1
     if loads.cu > 0:
+        bulk = count + np.arange(3)
         for k, inputs in enumerate(ladder.wiring):
             for weight, (node, sign) in zip(WEIGHTS, inputs):
-                _add_capacitor(capacitance, bulk[k], index[node], weight * loads.cu / unit, sign)
+                _add_capacitor(capacitance, bulk[k], _INDEX[node], weight * loads.cu / unit, sign)
             capacitance[bulk[k], bulk[k]] += loads.cp / unit
         mixing = -np.linalg.solve(capacitance[count:, count:], capacitance[count:, :count])
         reduced = capacitance[:count, :count] + capacitance[:count, count:] @ mixing
-        bulk_gain = gains * (sum(WEIGHTS) * loads.cu + loads.cp) / loads.cu
     else:
         if loads.cp > 0:
             raise ValueError("cp needs a nonzero cu")
-        mixing = np.zeros((3, count))
-        for k, inputs in enumerate(ladder.wiring):
-            for weight, (node, sign) in zip(WEIGHTS, inputs):
-                mixing[k, index[node]] += sign * weight / sum(WEIGHTS)
         reduced = capacitance[:count, :count]
-        bulk_gain = gains * sum(WEIGHTS)
-
-    for k in range(3):
-        conductance[k + 1, :] -= bulk_gain[k] * mixing[k]
     return reduced, conductance
 
 
-def _solve_nodes(ladder, s):
-    """Node voltages over the source voltage at normalised complex frequencies s."""
-    capacitance, conductance = _reduced_matrices(ladder)
+def _unit_gains(ladder):
+    return np.array([[ladder.g1, ladder.g2, ladder.g3]]).T.repeat(len(WEIGHTS), axis=1)
+
+
+def _reduced_matrices(ladder):
+    """Capacitance and conductance matrices on in, v1, vl, v3 in units of g1/w3 and g1."""
+    capacitance, conductance = _passive_matrices(ladder)
+    return capacitance, conductance + _transconductance_matrix(ladder, _unit_gains(ladder))
+
+
+_INDEX = {name: k for k, name in enumerate(INPUT_NODES)}
+
+
+def _transconductance_matrix(ladder, transconductance):
+    """Rows of the OTAs' input transconductance in units of g1.
+
+    transconductance[..., k, j] is the gm per unit of divider weight of input j
+    of OTA k, in the order of the wiring, heavy input first. A leading axis
+    gives one matrix for each frequency.
+    """
+    transconductance = np.asarray(transconductance)
+    matrix = np.zeros(transconductance.shape[:-2] + (len(INPUT_NODES),) * 2, dtype=transconductance.dtype)
+    for k, inputs in enumerate(ladder.wiring):
+        for j, (weight, (node, sign)) in enumerate(zip(WEIGHTS, inputs)):
+            matrix[..., k + 1, _INDEX[node]] -= sign * weight * transconductance[..., k, j] / ladder.g1
+    return matrix
+
+
+def _nodal_matrix(ladder, s, transconductance=None, output_admittance=None, input_admittance=None):
+    """s C + G at each normalised frequency s, with the source conductance on the input node.
+
+    Measured transconductances (frequency, OTA, input) and output admittances
+    (frequency, OTA), both in siemens, replace the ladder's own gm and gout
+    where they are given; the loads' cout and gout must then be zero, since
+    the measured admittance holds them. Measured input admittances (frequency,
+    OTA, input, driven input) stand for the dividers and ports, whose loads
+    must then be zero. Inputs are in the order of the wiring.
+    """
+    capacitance, conductance = _passive_matrices(ladder)
     s = np.atleast_1d(np.asarray(s, dtype=complex))
-    matrix = s[:, None, None] * capacitance + conductance
+    if transconductance is None:
+        transconductance = _unit_gains(ladder)
+    matrix = s[:, None, None] * capacitance + conductance + _transconductance_matrix(ladder, transconductance)
+    if output_admittance is not None:
+        if any(ladder.loads.gout) or ladder.loads.cout:
+            raise ValueError("measured output admittances replace gout and cout, which must be zero")
+        for k in range(3):
+            matrix[:, k + 1, k + 1] += np.asarray(output_admittance)[:, k] / ladder.g1
+    if input_admittance is not None:
+        if ladder.loads.cu or ladder.loads.cp or any(ladder.loads.port):
+            raise ValueError("measured input admittances replace cu, cp and port, which must be zero")
+        input_admittance = np.asarray(input_admittance)
+        for k, inputs in enumerate(ladder.wiring):
+            for j, (node, sign) in enumerate(inputs):
+                for m, (driven, driven_sign) in enumerate(inputs):
+                    matrix[:, _INDEX[node], _INDEX[driven]] += (
+                        sign * driven_sign * input_admittance[:, k, j, m] / ladder.g1)
     resistance = ladder.loads.source_resistance
     if resistance > 0:
-        source = 1.0 / (resistance * ladder.g1)
-        matrix[:, 0, 0] += source
-        rhs = np.zeros((len(s), len(INPUT_NODES)), dtype=complex)
-        rhs[:, 0] = source
+        matrix[:, 0, 0] += 1.0 / (resistance * ladder.g1)
+    return matrix
+
+
+def _solve_nodes(ladder, s, *admittances):
+    """Node voltages over the source voltage at normalised complex frequencies s."""
+    matrix = _nodal_matrix(ladder, s, *admittances)
+    resistance = ladder.loads.source_resistance
+    if resistance > 0:
+        rhs = np.zeros(matrix.shape[:2], dtype=complex)
+        rhs[:, 0] = 1.0 / (resistance * ladder.g1)
         return np.linalg.solve(matrix, rhs[..., None])[..., 0]
     rest = np.linalg.solve(matrix[:, 1:, 1:], -matrix[:, 1:, :1])[..., 0]
-    return np.concatenate([np.ones((len(s), 1), dtype=complex), rest], axis=1)
+    return np.concatenate([np.ones((len(matrix), 1), dtype=complex), rest], axis=1)
 
 
 def _characteristic(ladder, s):
@@ -328,15 +378,32 @@ def poles(ladder):
     return values * 2 * math.pi * CUTOFF_HZ
 
 
-def response(ladder, frequency_hz):
+def response(ladder, frequency_hz, *admittances):
     """Transfer function v3/vin and the node responses v1, vl, v3 against vin.
 
-    vin is the source voltage ahead of the source resistance.
+    vin is the source voltage ahead of the source resistance. Measured
+    transconductances and output and input admittances go in as in _nodal_matrix.
     """
     frequency = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
-    nodes = _solve_nodes(ladder, 1j * frequency / CUTOFF_HZ)
+    nodes = _solve_nodes(ladder, 1j * frequency / CUTOFF_HZ, *admittances)
     responses = {name: nodes[:, k + 1] for k, name in enumerate(LADDER_NODES)}
     return responses["v3"], responses
+
+
+def transimpedance(ladder, frequency_hz, *admittances):
+    """v3 over a differential current into v1, vl and v3, in ohms, one column each.
+
+    The input source is at zero, so its resistance stays on the input node.
+    """
+    frequency = np.atleast_1d(np.asarray(frequency_hz, dtype=float))
+    matrix = _nodal_matrix(ladder, 1j * frequency / CUTOFF_HZ, *admittances)
+    if ladder.loads.source_resistance <= 0:
+        matrix = matrix[:, 1:, 1:]
+        nodes = np.arange(3)
+    else:
+        nodes = np.arange(1, 4)
+    inverse = np.linalg.inv(matrix)
+    return inverse[:, nodes[-1], :][:, nodes] / ladder.g1
 
 
 def gain_db(ladder, frequency_hz=REFERENCE_HZ):
