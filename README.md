@@ -20,7 +20,7 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 541709e, the run that the pending list was written from (SIGNOFF OPEN once the pending rows that it found met were removed). The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+doc/datasheet.md is the reference for the macro, with every row at every corner and its margin, the trim procedure and yield, the model, the noise and THD curves and the ECG figure. Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 012148e, the run that the datasheet and the pending list were written from (SIGNOFF OPEN once the model_fc pending row that it found met was removed); every figure of the tables below reads as in the earlier sign-off run on 541709e. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
 | figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -38,6 +38,7 @@ Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 54170
 | trim code (cutoff at mid code, 0.6 V, 27 C) | 0 to 31 | 16 (150.5 Hz) | 18 (145.0 Hz) | 14 (156.7 Hz) | extracted |
 | trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 138.3 to 160.2 Hz (missed) | 137.9 to 158.8 Hz (missed) | 139.2 to 161.8 Hz (missed) | extracted |
 | dynamic range at 1 % THD (stretch) | at least 60 dB | 62.7 dB | | | extracted |
+| model's mid-code cutoff against the filter's | within 3 % | +0.17 % | +0.63 % | -0.47 % | model against extracted |
 
 The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 and 1.25, same run):
 
@@ -55,11 +56,13 @@ The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 
 
 The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners. The passband peaks near 120 Hz by 1.1 dB to 1.5 dB, because the OTAs' mirrors put about 3 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. The ladder was synthesised for the OTA's loads with its drawn wells, and the bias cell gives ota1 1.26 times the DAC current, so that mid code falls at 150.5 Hz at tt; the trim codes sit at 14 to 18 at the corners and 15 to 17 over the mismatch seeds. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.32 dB to -0.17 dB, the highest 0.61 dB to 1.68 dB, and the output common mode -16.3 mV to +8.8 mV. Over 20 seeds the trimmed cutoff spans 136.4 Hz to 161.5 Hz, from the same drift. At ff_hot the pseudo-resistors conduct enough that the divider leaves a 4.5 % shelf between 10 Hz and 150 Hz; a shunt that removes it costs THD at 0.55 V. divider_dc_gain reads 1.051 at tt with ib scale 0.35. At sf, 0.55 V, 0 C the OTA leaves its range and the filter has no operating point, and at fs the trimmed cutoff spans 139.4 Hz to 172.7 Hz (crossings in doc/design_review.rst). The failure notes in doc/failures.rst give the three attempts on each missed row and their causes, and signoff/pending lists every open row.
 
-![differential response at tt](doc/response_tt.png)
+The model, rebuilt from block simulations of each OTA, the bias cell, the mid-rail and the ladder capacitors at the corner, picks the same trim code as the transistors at every corner. Its trim yield over 500 mismatch draws is 0 % (`make yield`, doc/yield.txt), set by the same drift over supply and temperature, and it suppresses a 3 mV, 300 Hz interferer on a synthetic ECG by 30.0 dB with a QRS error of -2.0 % (`make ecg`, doc/ecg.txt).
 
-The plot shows the ac bench at tt on the extracted OTA at its trim code against the ideal elliptic target, drawn by `PYTHONPATH=. python3 doc/plot_response.py build/signoff/yamfilt/spec/ac/tt/bench` (which generates doc/response_tt.png) from the sign-off run on commit 541709e, at code 16.
+![differential response before and after trim](doc/response.png)
 
-The OTA is drawn by layout/ota.py (klayout.db), 383.5 um by 479.1 um (0.184 mm2, reported, not bound), with one compact n-well for each well net: the pseudo-resistor chains are folded stacks inside the wells of the bulk nodes and the divider input ports. signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner (SIGNOFF PASS on 541709e). `make layout` draws the OTA, writes the junctions that the extraction leaves out of its wells (edge capacitance and the leakage of area and edge, one ps2nw diode for each well net) into cells/ota_wells.sp, extracts it with `signoff extract`, and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), which also takes Magic's well area term out of each net's capacitance so that it is not counted twice; that netlist and the wells file are what both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
+The plot shows the trim bench's ac runs at each corner's own supply and temperature, at mid code and at the trimmed code, against the ideal elliptic target, on the extracted OTA, drawn by `make plots` (doc/plots.py, which generates it) from the sign-off run on 012148e.
+
+The OTA is drawn by layout/ota.py (klayout.db), 383.5 um by 479.1 um (0.184 mm2, reported, not bound), with one compact n-well for each well net: the pseudo-resistor chains are folded stacks inside the wells of the bulk nodes and the divider input ports. signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner (SIGNOFF PASS on 541709e and on 012148e). `make layout` draws the OTA, writes the junctions that the extraction leaves out of its wells (edge capacitance and the leakage of area and edge, one ps2nw diode for each well net) into cells/ota_wells.sp, extracts it with `signoff extract`, and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), which also takes Magic's well area term out of each net's capacitance so that it is not counted twice; that netlist and the wells file are what both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
 
 ![drawn ota](doc/ota_layout.png)
 
