@@ -353,14 +353,11 @@ def _solve_nodes(ladder, s, *admittances):
 
 def _characteristic(ladder, s):
     """Determinant of the nodal matrix, scaled by its value at s = 3."""
-    capacitance, conductance = _reduced_matrices(ladder)
-    resistance = ladder.loads.source_resistance
-    if resistance > 0:
-        conductance = conductance.copy()
-        conductance[0, 0] += 1.0 / (resistance * ladder.g1)
-    else:
-        capacitance, conductance = capacitance[1:, 1:], conductance[1:, 1:]
-    return np.linalg.det(s * capacitance + conductance) / np.linalg.det(3.0 * capacitance + conductance)
+    matrix = _nodal_matrix(ladder, [s, 3.0])
+    if ladder.loads.source_resistance <= 0:
+        matrix = matrix[:, 1:, 1:]
+    determinant = np.linalg.det(matrix)
+    return determinant[0] / determinant[1]
 
 
 def poles(ladder):

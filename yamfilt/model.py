@@ -116,6 +116,15 @@ def read_top(path):
 
 # block figures
 
+def _within(frequency_hz, sweep):
+    """frequency_hz as an array, once every point is inside the sweep."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if np.min(frequency_hz) < sweep[0] * (1 - 1e-9) or np.max(frequency_hz) > sweep[-1] * (1 + 1e-9):
+        raise ModelError("%g Hz to %g Hz lies outside the block sweep, %g Hz to %g Hz" % (
+            np.min(frequency_hz), np.max(frequency_hz), sweep[0], sweep[-1]))
+    return frequency_hz
+
+
 @dataclass(frozen=True)
 class Ota:
     """One OTA at its corner and current. Admittances are differential, in siemens.
@@ -136,10 +145,7 @@ class Ota:
 
     def at(self, values, frequency_hz):
         """values interpolated at frequency_hz, in log magnitude and phase against log frequency."""
-        frequency_hz = np.asarray(frequency_hz, dtype=float)
-        if np.min(frequency_hz) < self.frequency[0] * (1 - 1e-9) or np.max(frequency_hz) > self.frequency[-1] * (1 + 1e-9):
-            raise ModelError("%g Hz to %g Hz lies outside the block sweep, %g Hz to %g Hz" % (
-                np.min(frequency_hz), np.max(frequency_hz), self.frequency[0], self.frequency[-1]))
+        frequency_hz = _within(frequency_hz, self.frequency)
         values = np.asarray(values)
         if values.ndim > 1:
             return np.array([self.at(row, frequency_hz) for row in values])
@@ -153,9 +159,7 @@ class Ota:
         return np.exp(magnitude + 1j * phase)
 
     def noise_at(self, frequency_hz):
-        frequency_hz = np.asarray(frequency_hz, dtype=float)
-        if np.min(frequency_hz) < self.noise_frequency[0] * (1 - 1e-9) or np.max(frequency_hz) > self.noise_frequency[-1] * (1 + 1e-9):
-            raise ModelError("noise asked outside its sweep")
+        frequency_hz = _within(frequency_hz, self.noise_frequency)
         return np.exp(np.interp(np.log(frequency_hz), np.log(self.noise_frequency), np.log(self.noise)))
 
     def value_at(self, values, frequency_hz):

@@ -88,8 +88,7 @@ class Nominal:
         keys = [(point, code) for code in sorted(codes) for point in trim.RANGE_POINTS
                 if (point, code) not in self.cache]
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            for key, blocks in zip(keys, pool.map(lambda key: self.blocks(*key), keys)):
-                self.cache[key] = blocks
+            list(pool.map(lambda key: self.blocks(*key), keys))
 
 
 def run_draws(nominal, sigma, top, draws, seed, workers):
