@@ -450,33 +450,42 @@ def load(path):
 # the model bench
 
 def run(folder, header, netlist, root):
-    """Model against transistors at the corner: both mid-code cutoffs, then the model's trim."""
+    """Model against transistors at the corner, at the code that the corner's trim pass selects.
+
+    The trim pass is the transistors' own, as for every filter bench (yamfilt.bench),
+    and the two cutoffs are compared at mid code as well. The model then trims itself
+    and gives its figures at its own code.
+    """
     folder = Path(folder)
     top = read_top(Path(root, TOP))
     point = trim.header_point(header)
+    simulated = {}
 
-    corner = simulate_blocks(folder / "blocks_mid", header, netlist, root, point, trim.MID_CODE)
-    save(corner, folder / "blocks_mid.json")
-    fc_model = cutoff_hz(corner, top)
+    def blocks_at(where, code):
+        if (where, code) not in simulated:
+            name = "blocks_%03dv_%gc_code%d" % (round(where[0] * 100), where[1], code)
+            simulated[where, code] = simulate_blocks(folder / name, header, netlist, root, where, code)
+        return simulated[where, code]
+
     points = [point] if point == trim.TRIM_POINT else [point, trim.TRIM_POINT]
-    cutoffs = trim.cutoffs(folder / "filter_mid", header, netlist, root, points, trim.MID_CODE)
-    fc_transistor = cutoffs[0]
+    mid = trim.cutoffs(folder / "filter_mid", header, netlist, root, points, trim.MID_CODE)
+    code_transistor = trim.trim_code(mid[-1])
+    if code_transistor == trim.MID_CODE:
+        fc_transistor = mid[0]
+    else:
+        fc_transistor, = trim.cutoffs(folder / "filter_trimmed", header, netlist, root, [point], code_transistor)
+    fc_model = cutoff_hz(blocks_at(point, code_transistor), top)
+    fc_mid_model = cutoff_hz(blocks_at(point, trim.MID_CODE), top)
+    save(blocks_at(point, trim.MID_CODE), folder / "blocks_mid.json")
 
-    if point == trim.TRIM_POINT:
-        at_trim = corner
-    else:
-        at_trim = simulate_blocks(folder / "blocks_trim_point", header, netlist, root, trim.TRIM_POINT, trim.MID_CODE)
-        save(at_trim, folder / "blocks_trim_point.json")
-    code = trim.trim_code(cutoff_hz(at_trim, top))
-    if code == trim.MID_CODE:
-        trimmed = corner
-    else:
-        trimmed = simulate_blocks(folder / "blocks_trimmed", header, netlist, root, point, code)
+    code = trim.trim_code(cutoff_hz(blocks_at(trim.TRIM_POINT, trim.MID_CODE), top))
+    trimmed = blocks_at(point, code)
     save(trimmed, folder / "blocks_trimmed.json")
 
     result = {"fc_model_hz": fc_model, "fc_transistor_hz": fc_transistor,
-              "fc_error_pct": 100 * (fc_model / fc_transistor - 1), "code": code,
-              "code_transistor": trim.trim_code(cutoffs[-1])}
+              "fc_error_pct": 100 * (fc_model / fc_transistor - 1), "code_transistor": code_transistor,
+              "fc_mid_model_hz": fc_mid_model, "fc_mid_transistor_hz": mid[0],
+              "fc_error_mid_pct": 100 * (fc_mid_model / mid[0] - 1), "code": code}
     trimmed_figures = figures(trimmed, top)
     trimmed_figures["fc_trimmed_hz"] = trimmed_figures.pop("fc_hz")
     result.update(trimmed_figures)
