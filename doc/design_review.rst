@@ -240,8 +240,9 @@ the bias cell and the mid-rail as schematics.
      - Printed at every corner (sign-off run on 541709e, extracted): -2.9 degrees at tt,
        -4.1 degrees at ff_hot and -8.2 degrees at ff_hot with ib scale 0.35.
        The model takes each OTA's transconductance as a measured spectrum, so
-       the phase is in it: model_fc is met at every corner, +0.17 %, +0.63 %
-       and -0.47 % (sign-off run on 012148e, model against extracted).
+       the phase is in it: model_fc, at the code that the corner's trim pass
+       selects, is met at every corner, +0.17 %, +0.64 % and -0.50 % (sign-off
+       run on 2f27ccf, model against extracted).
    * - R28
      - A status that the run does not show (R19).
      - minor

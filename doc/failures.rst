@@ -952,13 +952,15 @@ The model's block deck first held the three OTAs side by side on the bias
 cell's outputs, with their inputs and outputs driven from the mid-rail, and
 Newton iteration found no operating point at tt (source stepping stopped at
 0.34 V). Each OTA now runs in a deck of its own, and the bias outputs that it
-leaves free end in 10 MOhm to vdd, since a floating output left source
-stepping a singular matrix. With the drives referred to the mid-rail, ota3 at
-ss_cold still had no operating point; referred to an ideal vdd/2, as on the
-ota bench, ota1 at code 18 had none. At ss_cold Sparse failed on one OTA where
-KLU converged and KLU on another where Sparse converged, and ngspice 45 runs no
-noise analysis with KLU. The deck's operating point is now found first, by
-Sparse or else by KLU, and handed to the analyses as nodesets.
+leaves free end in 10 MOhm to vdd, since a floating output left source stepping
+a singular matrix. With the drives referred to the mid-rail, ota3 at ss_cold
+still had no operating point; referred to an ideal vdd/2, as on the ota bench,
+ota1 at code 18 had none (the model command run by hand on the headers and
+extracted netlist that an earlier sign-off run left in build/). At ss_cold
+Sparse failed on one OTA where KLU converged and KLU on another where Sparse
+converged, and ngspice 45 runs no noise analysis with KLU. The deck's operating
+point is now found first, by Sparse or else by KLU, and handed to the analyses
+as nodesets.
 
 Model without the ports' conductance
 ------------------------------------
@@ -966,12 +968,14 @@ Model without the ports' conductance
 The first model rebuilt the dividers from a unit capacitor and a bulk
 capacitance fitted to the block deck's currents, and loaded each ladder node
 with the ports' capacitance alone. At ff_hot it put the mid-code cutoff 4.8 %
-above the whole filter's (170.1 Hz against 162.4 Hz) and the trimmed passband
-peak 2 dB too high, because at 70 C the pseudo-resistors and the well
-junctions on the ports load the ladder nodes with conductance (the unit's
-pseudo-resistor corner is 76 Hz there against 0.85 Hz at tt). The model now
-takes each OTA's whole input admittance matrix from the block deck, and the
-error at ff_hot is -0.5 %.
+above the whole filter's (170.1 Hz, model, against 162.4 Hz, extracted, from
+the model command run by hand on the ff_hot header and extracted netlist that
+an earlier sign-off run left in build/) and the trimmed passband peak 2 dB too
+high, because at 70 C the pseudo-resistors and the well junctions on the ports
+load the ladder nodes with conductance (the unit's pseudo-resistor corner is 76
+Hz there against 0.85 Hz at tt). The model now takes each OTA's whole input
+admittance matrix from the block deck, and the error at ff_hot is -0.5 %
+(model_fc, sign-off run on 2f27ccf).
 
 Ladder loads at half their value
 --------------------------------
@@ -980,11 +984,11 @@ The ota bench prints gout_ns and cout_pf as half the differential current per
 volt of differential drive, which is half the per-side conductance and
 capacitance that the ladder equations take. The ladder was synthesised with
 them as printed (gout 0.249 nS and cout 1.25 pF for ota1, against 0.50 nS and
-2.50 pF per side from the model's block deck at tt), and the missing load was
+2.50 pF per side from the model's block deck at tt on the extracted OTA), and the missing load was
 absorbed when g1 was set from the ac bench's cutoff at mid code. The model,
 which takes the output admittance from its own deck, matches the filter within
 0.2 % at tt with the ladder as drawn. A ladder synthesised with the loads
-doubled, put into the model with today's OTAs, gives 163.7 Hz and a passband
-peak of 1.95 dB at tt, so doubling the loads alone does not help
+doubled, put into the model with today's OTAs (model, blocks of the sign-off
+run on 012148e at tt), gives 163.7 Hz and a passband peak of 1.95 dB at tt, so doubling the loads alone does not help
 passband_high; its cause is the OTAs' excess phase, which the synthesis does
 not carry. The ladder was left as drawn.

@@ -20,7 +20,7 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-doc/datasheet.md is the reference for the macro, with every row at every corner and its margin, the trim procedure and yield, the model, the noise and THD curves and the ECG figure. Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 012148e, the run that the datasheet and the pending list were written from (SIGNOFF OPEN once the model_fc pending row that it found met was removed); every figure of the tables below reads as in the earlier sign-off run on 541709e. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+doc/datasheet.md is the reference for the macro, with every row at every corner and its margin, the trim procedure and yield, the model, the noise and THD curves and the ECG figure. Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 2f27ccf, the run that the datasheet and the pending list were written from (SIGNOFF OPEN); every figure of the tables below but the model's reads as in the earlier sign-off run on 541709e. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
 | figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ doc/datasheet.md is the reference for the macro, with every row at every corner 
 | trim code (cutoff at mid code, 0.6 V, 27 C) | 0 to 31 | 16 (150.5 Hz) | 18 (145.0 Hz) | 14 (156.7 Hz) | extracted |
 | trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 138.3 to 160.2 Hz (missed) | 137.9 to 158.8 Hz (missed) | 139.2 to 161.8 Hz (missed) | extracted |
 | dynamic range at 1 % THD (stretch) | at least 60 dB | 62.7 dB | | | extracted |
-| model's mid-code cutoff against the filter's | within 3 % | +0.17 % | +0.63 % | -0.47 % | model against extracted |
+| model's cutoff against the filter's, at the trimmed code | within 3 % | +0.17 % | +0.64 % | -0.50 % | model against extracted |
 
 The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 and 1.25, same run):
 
@@ -60,9 +60,9 @@ The model, rebuilt from block simulations of each OTA, the bias cell, the mid-ra
 
 ![differential response before and after trim](doc/response.png)
 
-The plot shows the trim bench's ac runs at each corner's own supply and temperature, at mid code and at the trimmed code, against the ideal elliptic target, on the extracted OTA, drawn by `make plots` (doc/plots.py, which generates it) from the sign-off run on 012148e.
+The plot shows the trim bench's ac runs at each corner's own supply and temperature, at mid code and at the trimmed code, against the ideal elliptic target, on the extracted OTA, drawn by `make plots` (doc/plots.py, which generates it) from the sign-off run on 2f27ccf.
 
-The OTA is drawn by layout/ota.py (klayout.db), 383.5 um by 479.1 um (0.184 mm2, reported, not bound), with one compact n-well for each well net: the pseudo-resistor chains are folded stacks inside the wells of the bulk nodes and the divider input ports. signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner (SIGNOFF PASS on 541709e and on 012148e). `make layout` draws the OTA, writes the junctions that the extraction leaves out of its wells (edge capacitance and the leakage of area and edge, one ps2nw diode for each well net) into cells/ota_wells.sp, extracts it with `signoff extract`, and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), which also takes Magic's well area term out of each net's capacitance so that it is not counted twice; that netlist and the wells file are what both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
+The OTA is drawn by layout/ota.py (klayout.db), 383.5 um by 479.1 um (0.184 mm2, reported, not bound), with one compact n-well for each well net: the pseudo-resistor chains are folded stacks inside the wells of the bulk nodes and the divider input ports. signoff/ota.toml holds it to Magic and KLayout DRC and netgen LVS, which pass, plants a layout fault, and runs the ota bench on its extracted netlist: gm1 is met at every corner (SIGNOFF PASS on 541709e and on 2f27ccf). `make layout` draws the OTA, writes the junctions that the extraction leaves out of its wells (edge capacitance and the leakage of area and edge, one ps2nw diode for each well net) into cells/ota_wells.sp, extracts it with `signoff extract`, and merges its parallel fingers with layout/reduce.py (193 instances from 24253 fingers), which also takes Magic's well area term out of each net's capacitance so that it is not counted twice; that netlist and the wells file are what both configurations simulate. The extraction step runs with the configured netlist's entry emptied (`-D reduced=`), because signoff refuses to extract while that netlist does not exist yet.
 
 ![drawn ota](doc/ota_layout.png)
 
@@ -106,7 +106,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make ecg` | runs the model bench at tt, then the synthetic ECG through the model at its trimmed code, into doc/ecg.txt and doc/ecg.png |
 | `make plots` | draws doc/response.png, doc/noise.png and doc/thd.png and writes the datasheet's characteristics table, from the last sign-off run in build/signoff/yamfilt |
 
-`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit cd8cfcd with an empty HOME took 18 minutes on an 8-core machine, passed 150 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with all three planted faults caught and model_fc met at every corner, and its figures (spec/values.csv) are identical to those of the sign-off run on 012148e that the tables above and the datasheet come from. The filter benches on the extracted OTA are most of that time.
+`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit cd8cfcd with an empty HOME took 18 minutes on an 8-core machine, passed 150 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with all three planted faults caught and model_fc met at every corner, and its figures (spec/values.csv) are identical to those of the sign-off run on 2f27ccf that the tables above and the datasheet come from. The filter benches on the extracted OTA are most of that time.
 
 ## Packages
 
