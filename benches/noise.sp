@@ -8,7 +8,8 @@ xdut inp inn outp outn iref trim4 trim3 trim2 trim1 trim0 vcm vdd 0 yamfilt
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-noise v(outp,outn) vsp dec 20 1 150
+* onoise_total integrates over the swept points only: 0.25 Hz steps end on 150 Hz exactly
+noise v(outp,outn) vsp lin 597 1 150
 setplot noise1
 wrdata noise.dat onoise_spectrum
 setplot noise2

@@ -9,8 +9,9 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=12
 
-* integrated output noise
-noise v(outp,outn) vsp dec 20 1 150
+* integrated output noise; onoise_total integrates over the swept points only, and
+* 0.25 Hz steps end on 150 Hz exactly
+noise v(outp,outn) vsp lin 597 1 150
 setplot noise2
 let vout_uv = 1e6*onoise_total
 echo "vout_uv = $&vout_uv" > noise.txt
