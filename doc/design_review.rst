@@ -277,6 +277,13 @@ the bias cell and the mid-rail as schematics.
      - Closed: in a fresh clone of a48f5fe, ``make sim`` drew and extracted
        the OTA and printed the ac, noise, thd and power figures of tt in 3.8
        minutes (exit 2, since passband_high is missed at tt).
+   * - R32
+     - The noise integral ended at 141.25 Hz.
+     - minor
+     - A linear sweep ending on 150 Hz, tested on resistors.
+     - noise rows, range_stretch
+     - Closed: 181.9 uV at tt (extracted, sign-off run on 48a1b2e); stretch
+       missed, listed.
    * - I1
      - Rows judged at mid code: at a fast corner a part with 27 dB after trim
        could pass the 30 dB row, and the trimmed passband above 87 Hz was never

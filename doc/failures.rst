@@ -992,3 +992,18 @@ doubled, put into the model with today's OTAs (model, blocks of the sign-off
 run on 012148e at tt), gives 163.7 Hz and a passband peak of 1.95 dB at tt, so doubling the loads alone does not help
 passband_high; its cause is the OTAs' excess phase, which the synthesis does
 not carry. The ladder was left as drawn.
+
+Noise integral short of the band
+--------------------------------
+
+The noise and range benches swept ``noise v(outp,outn) vsp dec 20 1 150``.
+Twenty points a decade from 1 Hz end at 141.25 Hz, below the stop frequency,
+and onoise_total integrates over the swept points only, so every integrated
+noise figure covered 1 Hz to 141 Hz: 179.7 uV at tt (code 16, extracted,
+sign-off run on 2f27ccf), which met the 180 uV stretch goal by 0.3 uV. Both
+benches now sweep 597 points linearly from 1 Hz to 150 Hz, 0.25 Hz apart, and
+tests/test_noise_band.py runs the noise line of each bench that integrates the
+noise on resistors of a known flat density and holds the integral to the band.
+The noise bench then reads 181.9 uV at tt, 166.4 uV at ss_cold and 178.8 uV at
+ff_hot, and the dynamic range 62.6 dB (extracted, sign-off run on 48a1b2e);
+the stretch goal is missed at tt and listed.

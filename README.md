@@ -20,14 +20,14 @@ yamfilt is a 0.6 V, 150 Hz fully differential third-order elliptic gm-C low-pass
 
 ## Results
 
-doc/datasheet.md is the reference for the macro, with every row at every corner and its margin, the trim procedure and yield, the model, the noise and THD curves and the ECG figure. Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 2f27ccf, the run that the datasheet and the pending list were written from (SIGNOFF OPEN); every figure of the tables below but the model's reads as in the earlier sign-off run on 541709e. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
+doc/datasheet.md is the reference for the macro, with every row at every corner and its margin, the trim procedure and yield, the model, the noise and THD curves and the ECG figure. Every figure below comes from `signoff run signoff/yamfilt.toml` on commit 48a1b2e, the run that the datasheet's table and the pending list were written from (SIGNOFF OPEN); every figure of the tables below but the noise and the dynamic range reads as in the earlier sign-off run on 2f27ccf, and every one but those and the model's as in the run on 541709e. The filter benches simulate the drawn OTA from its extracted netlist (Magic's extraction with parallel fingers merged, every extracted capacitor kept, its wells' area term taken out) with the junctions of its drawn wells from cells/ota_wells.sp beside each OTA, and the bias cell and the mid-rail as schematics, marked extracted; signoff's table calls these runs schematic because two of their three cells have no layout. Every row except power is judged at the trim code that the corner's own trim pass selects (code 16 at tt, 18 at ss_cold, 14 at ff_hot); power is at mid code. The full table, with the mismatch samples, is in build/signoff/yamfilt/spec/table.md after a run.
 
 | figure | specification | tt (0.6 V, 27 C) | ss_cold (0.55 V, 0 C) | ff_hot (0.65 V, 70 C) | netlist |
 | --- | --- | --- | --- | --- | --- |
 | lowest gain, 1 Hz to 100 Hz | at least -1.5 dB | -0.21 dB | -0.19 dB | -1.14 dB | extracted |
 | highest gain, 1 Hz to 100 Hz | at most 0.5 dB | 1.12 dB (missed) | 1.48 dB (missed) | -0.52 dB | extracted |
 | 10 Hz gain less 450 Hz gain | at least 30 dB | 35.3 dB | 36.2 dB | 34.0 dB | extracted |
-| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 179.7 uV | 164.8 uV | 176.1 uV | extracted |
+| output noise, 1 Hz to 150 Hz | at most 250 uV (180 uV stretch) | 181.9 uV (stretch missed) | 166.4 uV | 178.8 uV | extracted |
 | THD at 500 mVpp out, 10 Hz | at most 1 % | 0.11 % | 0.18 % | 0.28 % (0.90 % at 0.55 V) | extracted |
 | CMFB phase margin, ota1 to ota3 | at least 45 degrees | 110, 76, 117 | 110, 75, 117 | 114, 78, 118 | extracted |
 | output common mode at 21 ms | within 20 mV | -1.9 mV | -10.5 mV | 8.5 mV | extracted |
@@ -37,7 +37,7 @@ doc/datasheet.md is the reference for the macro, with every row at every corner 
 | two-tone 450 Hz rejection | at least 30 dB | 35.3 dB | 36.1 dB | 33.9 dB | extracted |
 | trim code (cutoff at mid code, 0.6 V, 27 C) | 0 to 31 | 16 (150.5 Hz) | 18 (145.0 Hz) | 14 (156.7 Hz) | extracted |
 | trimmed cutoff over 0.55 V to 0.65 V, 0 C to 70 C | 142.5 Hz to 157.5 Hz | 138.3 to 160.2 Hz (missed) | 137.9 to 158.8 Hz (missed) | 139.2 to 161.8 Hz (missed) | extracted |
-| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.7 dB | | | extracted |
+| dynamic range at 1 % THD (stretch) | at least 60 dB | 62.6 dB | | | extracted |
 | model's cutoff against the filter's, at the trimmed code | within 3 % | +0.17 % | +0.64 % | -0.50 % | model against extracted |
 
 The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 and 1.25, same run):
@@ -54,7 +54,7 @@ The OTA's own rows (ota bench, extracted with its drawn wells, ib scale 0.35, 1 
 | gate loop overshoot | at most 23 % | 0 % | 0 % | 0.03 % at most |
 | gm1 at 10 Hz, ib scale 1 (phase at 150 Hz) | | 26.9 nS (-2.9 degrees) | 27.8 nS (-2.9 degrees) | 27.9 nS (-4.1 degrees) |
 
-The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners. The passband peaks near 120 Hz by 1.1 dB to 1.5 dB, because the OTAs' mirrors put about 3 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. The ladder was synthesised for the OTA's loads with its drawn wells, and the bias cell gives ota1 1.26 times the DAC current, so that mid code falls at 150.5 Hz at tt; the trim codes sit at 14 to 18 at the corners and 15 to 17 over the mismatch seeds. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.32 dB to -0.17 dB, the highest 0.61 dB to 1.68 dB, and the output common mode -16.3 mV to +8.8 mV. Over 20 seeds the trimmed cutoff spans 136.4 Hz to 161.5 Hz, from the same drift. At ff_hot the pseudo-resistors conduct enough that the divider leaves a 4.5 % shelf between 10 Hz and 150 Hz; a shunt that removes it costs THD at 0.55 V. divider_dc_gain reads 1.051 at tt with ib scale 0.35. At sf, 0.55 V, 0 C the OTA leaves its range and the filter has no operating point, and at fs the trimmed cutoff spans 139.4 Hz to 172.7 Hz (crossings in doc/design_review.rst). The failure notes in doc/failures.rst give the three attempts on each missed row and their causes, and signoff/pending lists every open row.
+The filter works at all three corners from Newton operating points, and the whole-filter function rows hold there. Two rows of the specification are missed at the corners, and the noise stretch goal at tt by 1.9 uV. The passband peaks near 120 Hz by 1.1 dB to 1.5 dB, because the OTAs' mirrors put about 3 degrees of excess phase on gm at 150 Hz, which the ladder synthesis does not carry. The trimmed cutoff rises about 10 % from 0 C to 70 C and falls about 5 % from 0.55 V to 0.65 V, because the OTA's gate loop moves the pair's gate-to-well voltage, which sets gm/I in weak inversion. The ladder was synthesised for the OTA's loads with its drawn wells, and the bias cell gives ota1 1.26 times the DAC current, so that mid code falls at 150.5 Hz at tt; the trim codes sit at 14 to 18 at the corners and 15 to 17 over the mismatch seeds. Over the 10 mismatch seeds at tt the lowest passband gain spans -0.32 dB to -0.17 dB, the highest 0.61 dB to 1.68 dB, and the output common mode -16.3 mV to +8.8 mV. Over 20 seeds the trimmed cutoff spans 136.4 Hz to 161.5 Hz, from the same drift. At ff_hot the pseudo-resistors conduct enough that the divider leaves a 4.5 % shelf between 10 Hz and 150 Hz; a shunt that removes it costs THD at 0.55 V. divider_dc_gain reads 1.051 at tt with ib scale 0.35. At sf, 0.55 V, 0 C the OTA leaves its range and the filter has no operating point, and at fs the trimmed cutoff spans 139.4 Hz to 172.7 Hz (crossings in doc/design_review.rst). The failure notes in doc/failures.rst give the three attempts on each missed row and their causes, and signoff/pending lists every open row.
 
 The model, rebuilt from block simulations of each OTA, the bias cell, the mid-rail and the ladder capacitors at the corner, picks the same trim code as the transistors at every corner. Its trim yield over 500 mismatch draws is 0 % (`make yield`, doc/yield.txt), set by the same drift over supply and temperature, and it suppresses a 3 mV, 300 Hz interferer on a synthetic ECG by 30.0 dB with a QRS error of -2.0 % (`make ecg`, doc/ecg.txt).
 
