@@ -106,7 +106,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make ecg` | runs the model bench at tt, then the synthetic ECG through the model at its trimmed code, into doc/ecg.txt and doc/ecg.png |
 | `make plots` | draws doc/response.png, doc/noise.png and doc/thd.png and writes the datasheet's characteristics table, from the last sign-off run in build/signoff/yamfilt |
 
-`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit 26f38d3 with an empty HOME took 18 minutes on an 8-core machine, passed 150 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with all three planted faults caught and model_fc met at every corner, and its figures (spec/values.csv) are identical to those of the sign-off run on 2f27ccf that the tables above and the datasheet come from. The filter benches on the extracted OTA are most of that time.
+`bash .ci/run` installs the Python packages and runs `make test` on a fresh clone. `.ci/run` on a clean clone of commit a52e6db with an empty HOME took 44 minutes on an 8-core machine, passed 154 pytest cases, ended SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/yamfilt.toml, with all three planted faults caught and model_fc met at every corner, and its figures (spec/values.csv) are identical to those of the sign-off run on 48a1b2e that the tables above and the datasheet's table come from. The filter benches on the extracted OTA are most of that time.
 
 ## Packages
 
